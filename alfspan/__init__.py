@@ -1,0 +1,1 @@
+"""alfspan LNA measurement and design code."""

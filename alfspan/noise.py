@@ -1,0 +1,146 @@
+# ==============================================================================
+# noise.py : noise figure and device shares from .noise
+# ==============================================================================
+
+import os
+import tempfile
+
+import numpy as np
+
+from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+
+# ------------------------------------------------------------------------------
+# settings
+# ------------------------------------------------------------------------------
+
+BOLTZMANN        = 1.380649e-23
+SOURCE_KELVIN    = 290.0
+SOURCE_OHMS      = 50.0
+NOISE_FILE       = "noise.txt"
+BAND             = (2e9, 10e9)
+SPOTS_GHZ        = (2, 6, 10)
+TOP              = "xdut"
+SHARE_TOLERANCE  = 1.0
+GRID_TOLERANCE   = 1e-6
+
+# ------------------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------------------
+
+
+def join_names(fields):
+    """Header fields rejoined into vector names, spaces turned into underscores."""
+    names = []
+    for field in fields:
+        if names and not field.startswith(("onoise_", "inoise_", "frequency")):
+            names[-1] += "_" + field
+        else:
+            names.append(field)
+    return names
+
+
+def read_noise(path):
+    # OSDI models name their noise sources with spaces (nr1_body 1/f noise),
+    # which the shared reader would split into extra header fields. A copy
+    # with the names rejoined is read instead.
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: file not found")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if lines:
+        lines[0] = " ".join(join_names(lines[0].split()))
+
+    with tempfile.TemporaryDirectory() as folder:
+        copy = os.path.join(folder, NOISE_FILE)
+        with open(copy, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        try:
+            return read_table(copy)
+        except MeasurementError as error:
+            raise MeasurementError(str(error).replace(copy, path)) from None
+
+# ------------------------------------------------------------------------------
+# measurement
+# ------------------------------------------------------------------------------
+
+
+def noise_figure_db(inoise):
+    """NF from the input-referred noise in V^2/Hz, source at 290 K."""
+    return 10 * np.log10(1 + inoise / (4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_OHMS))
+
+
+def device_name(vector_name):
+    """Device of a per-device vector (onoise_q.xdut.xq1.qnpn13g2_ic gives xq1)."""
+    path = vector_name.removeprefix("onoise_")
+    segments = path.split(".")
+
+    # a top-level primitive carries no type letter (onoise_rbi)
+    if len(segments) == 1:
+        return path
+    segments = segments[1:]
+    if len(segments) > 1:
+        segments = segments[:-1]
+    if segments[0] == TOP and len(segments) > 1:
+        segments = segments[1:]
+    return ".".join(segments)
+
+
+def device_totals(vectors):
+    """Output noise per device, each noise source counted once."""
+    noise = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in noise:
+        # ngspice writes a total beside the sources of every device
+        # (onoise_q.x1.q1 beside onoise_q.x1.q1_ic), so a source is skipped
+        # when its total is present.
+        if any(name.startswith(other + "_") for other in noise):
+            continue
+        device = device_name(name)
+        totals[device] = totals.get(device, 0) + vectors[name]
+    return totals
+
+
+def spot_index(freq, ghz):
+    matches = np.flatnonzero(np.isclose(freq, ghz * 1e9, rtol=GRID_TOLERANCE, atol=0))
+    if len(matches) == 0:
+        raise MeasurementError(f"no grid point at {ghz} GHz")
+    return matches[0]
+
+
+def shares(totals, onoise, index):
+    """Percent of the output noise per device at one grid point."""
+    return {device: values[index] / onoise[index] * 100 for device, values in totals.items()}
+
+# ------------------------------------------------------------------------------
+# entry point
+# ------------------------------------------------------------------------------
+
+
+@guarded
+def main(argv):
+    path = os.path.join(run_dir(), NOISE_FILE)
+    freq, vectors = read_noise(path)
+    nf = noise_figure_db(vector(vectors, "inoise_spectrum", path))
+    onoise = vector(vectors, "onoise_spectrum", path)
+    totals = device_totals(vectors)
+
+    spots = {}
+    for ghz in SPOTS_GHZ:
+        index = spot_index(freq, ghz)
+        spots[ghz] = (index, shares(totals, onoise, index))
+        added = sum(spots[ghz][1].values())
+        if not abs(added - 100) <= SHARE_TOLERANCE:
+            raise MeasurementError(f"{path}: device shares at {ghz} GHz add up to {added:.3g} percent")
+
+    band = (freq >= BAND[0] * (1 - GRID_TOLERANCE)) & (freq <= BAND[1] * (1 + GRID_TOLERANCE))
+    emit("nf_max_db", nf[band].max())
+    for ghz in SPOTS_GHZ:
+        emit(f"nf_{ghz}g_db", nf[spots[ghz][0]])
+    for ghz in SPOTS_GHZ:
+        for device, share in sorted(spots[ghz][1].items()):
+            emit(f"nf_share_{device.replace('.', '_')}_{ghz}g", share)
+    emit("nf_share_sum_6g", sum(spots[6][1].values()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,100 @@
+# ==============================================================================
+# settle.py : bias settling after LP mode edges
+# ==============================================================================
+
+import os
+
+import numpy as np
+
+from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+SETTLE_S = 200e-9
+FINAL_S  = 20e-9
+EDGE_S   = 1e-9
+
+SETTLE_FILE = "settle.txt"
+STAGES      = {"q2": "v(xdut.xcore.xg2.e)", "q3": "v(xdut.xcore.xg3.e)"}
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+
+def crossing(time, signal, level, rising, after=-np.inf):
+    above = signal >= level
+    edges = np.flatnonzero(above[1:] != above[:-1]) + 1
+    for index in edges:
+        if above[index] != rising or time[index] <= after:
+            continue
+        fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+        return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return None
+
+
+def find_edges(time, lp):
+    half = (np.min(lp) + np.max(lp)) / 2
+    rise = crossing(time, lp, half, rising=True)
+    if rise is None:
+        raise MeasurementError("v(lp) has no rising edge")
+    fall = crossing(time, lp, half, rising=False, after=rise)
+    if fall is None:
+        raise MeasurementError("v(lp) has no falling edge after the rising edge")
+    return rise, fall
+
+
+def mean_over(time, signal, start, stop):
+    grid = np.linspace(start, stop, 401)
+    return np.mean(np.interp(grid, time, signal))
+
+
+def settle_error(time, signal, edge, stop, name):
+    if stop - edge < SETTLE_S + FINAL_S:
+        raise MeasurementError(f"{name}: {stop - edge:g} s from the edge at {edge:g} s to the end of the phase, "
+                               f"{SETTLE_S + FINAL_S:g} s needed")
+
+    final = mean_over(time, signal, stop - FINAL_S, stop)
+    if final == 0:
+        raise MeasurementError(f"{name}: final value is zero")
+    return 100 * abs(np.interp(edge + SETTLE_S, time, signal) - final) / abs(final), final
+
+
+def settle_figures(time, lp, stages):
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not increasing")
+    rise, fall = find_edges(time, lp)
+
+    errors = {}
+    ratios = {}
+    for stage, signal in stages.items():
+        # The low-power window stops one edge width short of the fall to keep the edge out of the mean
+        errors[f"{stage}_rise"], low_power = settle_error(time, signal, rise, fall - EDGE_S, f"{stage} rise")
+        errors[f"{stage}_fall"], high_gain = settle_error(time, signal, fall, time[-1], f"{stage} fall")
+        ratios[stage] = low_power / high_gain
+
+    figures = {"ic_error_pct": max(errors.values())}
+    figures.update({f"ic_error_{key}_pct": value for key, value in errors.items()})
+    figures.update({f"current_ratio_{stage}": value for stage, value in ratios.items()})
+    return figures
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+
+@guarded
+def main(argv):
+    path = os.path.join(run_dir(), SETTLE_FILE)
+    time, vectors = read_table(path)
+
+    stages = {stage: vector(vectors, name, path) for stage, name in STAGES.items()}
+    figures = settle_figures(time, vector(vectors, "v(lp)", path), stages)
+    for name, value in figures.items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,140 @@
+# ==============================================================================
+# sparam.py : S-parameters and Rollett stability from port voltages
+# ==============================================================================
+
+import os
+
+import numpy as np
+import skrf
+
+from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+
+# ------------------------------------------------------------------------------
+# settings
+# ------------------------------------------------------------------------------
+
+PORT_OHMS       = 50.0
+GAIN_BAND       = (2e9, 10e9)
+STABILITY_BAND  = (0.1e9, 30e9)
+EDGE_TOLERANCE  = 1e-9
+
+MODES = {
+    "hg": (1, "sparam_hg_p1.txt", "sparam_hg_p2.txt"),
+    "lp": (2, "sparam_lp_p1.txt", "sparam_lp_p2.txt"),
+}
+
+# ------------------------------------------------------------------------------
+# measurement
+# ------------------------------------------------------------------------------
+
+
+def s_matrix(port1_in, port1_out, port2_in, port2_out):
+    """S matrix from the voltages at rfin and rfout with port 1, then port 2 driven.
+
+    The driven source is 1 V open circuit behind 50 ohm, so a matched port
+    sits at 0.5 V.
+    """
+    s = np.empty((len(port1_in), 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * np.asarray(port1_in) - 1
+    s[:, 1, 0] = 2 * np.asarray(port1_out)
+    s[:, 0, 1] = 2 * np.asarray(port2_in)
+    s[:, 1, 1] = 2 * np.asarray(port2_out) - 1
+    return s
+
+
+def rollett(s):
+    """Rollett K and delta per frequency."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, delta
+
+
+def in_band(freq, band):
+    low, high = band
+    if freq.min() > low * (1 + EDGE_TOLERANCE) or freq.max() < high * (1 - EDGE_TOLERANCE):
+        raise MeasurementError(
+            f"grid {freq.min() / 1e9:g} to {freq.max() / 1e9:g} GHz does not cover "
+            f"{low / 1e9:g} to {high / 1e9:g} GHz")
+    mask = (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
+    if not mask.any():
+        raise MeasurementError(f"no grid point from {low / 1e9:g} to {high / 1e9:g} GHz")
+    return mask
+
+
+def band_min(freq, values, band):
+    """Lowest value in the band, inclusive, and its frequency."""
+    mask = in_band(freq, band)
+    index = np.flatnonzero(mask)[np.argmin(values[mask])]
+    return values[index], freq[index]
+
+
+def band_max(freq, values, band):
+    """Highest value in the band, inclusive, and its frequency."""
+    mask = in_band(freq, band)
+    index = np.flatnonzero(mask)[np.argmax(values[mask])]
+    return values[index], freq[index]
+
+
+def read_mode(folder, mode):
+    """Network of one mode from its two wrdata files."""
+    _, port1_file, port2_file = MODES[mode]
+    port1_path = os.path.join(folder, port1_file)
+    port2_path = os.path.join(folder, port2_file)
+    freq1, port1 = read_table(port1_path, complex_data=True)
+    freq2, port2 = read_table(port2_path, complex_data=True)
+    if len(freq1) != len(freq2) or not np.allclose(freq1, freq2, rtol=EDGE_TOLERANCE, atol=0):
+        raise MeasurementError(f"{port1_path} and {port2_path} have different frequency grids")
+
+    s = s_matrix(vector(port1, "v(rfin)", port1_path), vector(port1, "v(rfout)", port1_path),
+                 vector(port2, "v(rfin)", port2_path), vector(port2, "v(rfout)", port2_path))
+    frequency = skrf.Frequency.from_f(freq1, unit="hz")
+    return skrf.Network(frequency=frequency, s=s, z0=PORT_OHMS, name=mode)
+
+
+def mode_figures(network):
+    freq = network.f
+    k, delta = rollett(network.s)
+    try:
+        s21_min, _ = band_min(freq, network.s_db[:, 1, 0], GAIN_BAND)
+        s21_max, _ = band_max(freq, network.s_db[:, 1, 0], GAIN_BAND)
+        s11_max, _ = band_max(freq, network.s_db[:, 0, 0], GAIN_BAND)
+        k_min, k_freq = band_min(freq, k, STABILITY_BAND)
+        delta_max, _ = band_max(freq, abs(delta), STABILITY_BAND)
+    except MeasurementError as error:
+        raise MeasurementError(f"{network.name} mode: {error}") from None
+    return {"s21_min": s21_min, "s21_max": s21_max, "s11_max": s11_max,
+            "k_min": k_min, "k_freq": k_freq, "delta_max": delta_max}
+
+# ------------------------------------------------------------------------------
+# entry point
+# ------------------------------------------------------------------------------
+
+
+@guarded
+def main(argv):
+    folder = run_dir()
+    figures = {mode: mode_figures(read_mode(folder, mode)) for mode in MODES}
+    hg, lp = figures["hg"], figures["lp"]
+    worst = min(MODES, key=lambda mode: figures[mode]["k_min"])
+
+    emit("s21_hg_min_db", hg["s21_min"])
+    emit("s21_lp_min_db", lp["s21_min"])
+    emit("s11_max_db", max(hg["s11_max"], lp["s11_max"]))
+    emit("k_min", figures[worst]["k_min"])
+    emit("delta_max", max(hg["delta_max"], lp["delta_max"]))
+
+    emit("k_min_freq_ghz", figures[worst]["k_freq"] / 1e9)
+    emit("k_min_mode", MODES[worst][0])
+    emit("s21_hg_max_db", hg["s21_max"])
+    emit("s21_lp_max_db", lp["s21_max"])
+    emit("s11_hg_max_db", hg["s11_max"])
+    emit("s11_lp_max_db", lp["s11_max"])
+    emit("k_hg_min", hg["k_min"])
+    emit("k_lp_min", lp["k_min"])
+    emit("k_hg_min_freq_ghz", hg["k_freq"] / 1e9)
+    emit("k_lp_min_freq_ghz", lp["k_freq"] / 1e9)
+
+
+if __name__ == "__main__":
+    main()

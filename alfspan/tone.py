@@ -1,0 +1,108 @@
+# ==============================================================================
+# tone.py : 6 GHz single-tone gain against the ac gain
+# ==============================================================================
+
+import os
+
+import numpy as np
+
+from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+TONE_HZ           = 6e9
+PERIODS           = 12
+WINDOW_S          = PERIODS / TONE_HZ
+POINTS_PER_PERIOD = 64
+AC_TOLERANCE_HZ   = 1e6
+MAX_STEP_S        = 1 / (4 * 3 * TONE_HZ)
+
+AC_FILE   = "tone_ac.txt"
+TRAN_FILE = "tone_tran.txt"
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+
+def ss_gain_db(frequency, vout):
+    nearest = int(np.argmin(np.abs(frequency - TONE_HZ)))
+    if abs(frequency[nearest] - TONE_HZ) > AC_TOLERANCE_HZ:
+        raise MeasurementError(f"no ac point within {AC_TOLERANCE_HZ:g} Hz of {TONE_HZ:g} Hz "
+                               f"(nearest {frequency[nearest]:g} Hz)")
+    return 20 * np.log10(abs(2 * vout[nearest]))
+
+
+def window_grid(time):
+    if time[-1] - time[0] < WINDOW_S:
+        raise MeasurementError(f"record spans {time[-1] - time[0]:g} s, "
+                               f"shorter than the {WINDOW_S:g} s window")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not increasing")
+
+    start = time[-1] - WINDOW_S
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    step = np.max(np.diff(time[first:]))
+    if step > MAX_STEP_S:
+        raise MeasurementError(f"time step {step:g} s in the window exceeds {MAX_STEP_S:g} s")
+
+    count = PERIODS * POINTS_PER_PERIOD
+    return start + np.arange(count) * (WINDOW_S / count)
+
+
+def component(samples, harmonic):
+    """Peak amplitude (complex) of one harmonic of the tone over the window."""
+    count = len(samples)
+    bin_index = PERIODS * harmonic
+    phase = np.exp(-2j * np.pi * bin_index * np.arange(count) / count)
+    return 2 / count * np.sum((samples - np.mean(samples)) * phase)
+
+
+def tone_figures(frequency, vout_ac, time, vsrc, vout):
+    gain_ss = ss_gain_db(frequency, vout_ac)
+
+    grid = window_grid(time)
+    source = abs(component(np.interp(grid, time, vsrc), 1))
+    output = np.interp(grid, time, vout)
+    fundamental = abs(component(output, 1))
+    third = abs(component(output, 3))
+    if source == 0:
+        raise MeasurementError("v(src) carries no 6 GHz tone in the window")
+    if fundamental == 0:
+        raise MeasurementError("v(rfout) carries no 6 GHz tone in the window")
+
+    # v(src) is the open-circuit node, so half of it reaches a matched input
+    gain_tone = 20 * np.log10(2 * fundamental / source)
+    return {
+        "gain_tone_db":      gain_tone,
+        "gain_deviation_db": abs(gain_tone - gain_ss),
+        "gain_ss_db":        gain_ss,
+        "vout_6g_mv":        1e3 * fundamental,
+        "hd3_dbc":           20 * np.log10(third / fundamental),
+    }
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+
+@guarded
+def main(argv):
+    folder = run_dir()
+
+    ac_path = os.path.join(folder, AC_FILE)
+    frequency, ac = read_table(ac_path, complex_data=True)
+
+    tran_path = os.path.join(folder, TRAN_FILE)
+    time, tran = read_table(tran_path)
+
+    figures = tone_figures(frequency, vector(ac, "v(rfout)", ac_path), time,
+                           vector(tran, "v(src)", tran_path), vector(tran, "v(rfout)", tran_path))
+    for name, value in figures.items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+* alfspan bench: gain-stage currents across two mode-pin edges, no RF
+
+.include cells/coils.spice
+.include cells/alfspan_core.spice
+.include cells/alfspan.spice
+
+* amplifier
+XDUT   rfin rfout vcc  0    iref lp   alfspan
+
+* supply through the bond wire
+VCC    vcc_s  0      {vdd}
+RBW    vcc_s  vcc_b  0.2
+LBW    vcc_b  vcc    1n
+
+* reference current, drawn out of IREF
+IREF   iref   0      100u
+RREF   iref   0      1meg
+
+* mode pin, low-power from 300 ns to 800 ns, 1 ns edges
+VLP    lp_s   0      pwl(0 0 300n 0 301n {vdd} 800n {vdd} 801n 0)
+RLP    lp_s   lp     1k
+
+* idle ports
+RS1    rfin   0      50
+RS2    rfout  0      50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(lp) v(xdut.xcore.xg2.e) v(xdut.xcore.xg3.e)
+tran 0.2n 1300n 0 0.5n
+wrdata settle.txt v(lp) v(xdut.xcore.xg2.e) v(xdut.xcore.xg3.e)
+.endc
+.end

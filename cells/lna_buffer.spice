@@ -1,0 +1,29 @@
+* ==============================================================================
+* lna_buffer.spice : emitter-follower output buffer
+* ==============================================================================
+
+.subckt lna_buffer nin out vn vcc vss
+
+* input coupling and base stopper
+XCC    nin  bi   cap_cmim w=36.5u l=36.5u         ; 2 pF
+XRS    bi   b4   vss  rppd w=4u l=1.3u            ; 100 ohm stopper against the follower's negative input resistance
+
+* base feed
+XRF    vcc  f4   vss  rppd w=1u l=3.6u            ; 1 kohm
+XCF    f4   vss  cap_cmim w=36.5u l=36.5u
+XRB    f4   bi   vss  rppd w=1u l=38.4u           ; 10 kohm, with Q4's base current holds the base 0.1 to 0.15 V below VCC
+
+* follower and sink
+XQ4    vcc  b4   e4   vss  npn13G2 Nx=10          ; 8 mA
+XMS    e4   vn   vss  vss  sg13_lv_nmos w=400u l=0.5u ng=40
++ as=79p ad=76p ps=435.8u pd=415.2u               ; 80 x the reference, saturated down to 0.2 V
+
+* output coupling
+XCO    e4   out  cap_cmim w=57.7u l=57.7u         ; 5 pF
+
+* wire loads, estimated
+CW1    b4   vss  5f
+CW2    e4   vss  10f
+CW3    bi   vss  5f
+
+.ends lna_buffer
