@@ -7,7 +7,7 @@ VENV    := .venv
 CONFIG  := signoff/alfspan.toml
 BENCHES := sparam noise compress settle power headroom network
 
-.PHONY: all setup typical unit signoff test clean
+.PHONY: all setup typical unit signoff test plots clean
 
 all: test
 
@@ -28,7 +28,7 @@ $(VENV)/.installed: requirements.txt
 
 typical: setup
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E '^(row|$$bench)' || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^(row|$$bench )" || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -42,6 +42,10 @@ signoff: setup
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# Curves for the datasheet, from the last whole signoff run
+plots: setup
+	$(VENV)/bin/python doc/plots.py
 
 clean:
 	rm -rf build $(VENV)
