@@ -51,8 +51,8 @@ extracted yet.
 
 The same run gives Q1 a collector current of 0.797 mA, and the settle bench
 shows a current ratio of 0.505 between the modes. Out of band, S21 peaks near
-18 GHz at 26 dB in high-gain mode, where K stays above 130 at typical and
-above 50 at fast_cold.
+18 GHz at 26 dB in high-gain mode, where K stays well above 1 (its lowest
+value over all corners is 51, at 18.6 GHz at fast_cold).
 
 The curves below are drawn by `make plots` from the same run.
 
