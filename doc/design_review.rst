@@ -55,10 +55,11 @@ The first review worked seven cases through the plan by hand.
        bench rather than the design.
      - minor
      - Superseded by S2 below: RFIN is AC-coupled inside the core.
-     - The sparam bench prints Q1's current: 0.797 mA at typical, 0.769 to
-       0.826 mA over the corners. One run of the sparam deck at typical
-       with a 100 pF capacitor ahead of RFIN, made by hand with ngspice and
-       not part of CI, gave 0.797 mA as well.
+     - The sparam bench prints Q1's current with the DC-coupled port, and
+       the bias bench with RFIN blocked by 100 pF. Both give 0.797 mA at
+       typical, and the bias bench holds the project's own row
+       q1_bias_blocked (0.72 to 0.88 mA) at 0.769 to 0.826 mA over the
+       corners.
    * - R4
      - rsil drops grow 1.35 times at slow_hot while Vbe falls only to about
        0.80 V, so Q3 reached Vcb = -9 mV. At 1.575 V in low-power mode the
@@ -133,5 +134,8 @@ A second reading of the plan found two more cases. Both held for the plan.
      - A 9.8 pF cap_cmim (two units) AC-couples RFIN to the node of L_IN and
        Q1's emitter, and QR1's 452 ohm emitter resistor copies L_IN's 45 ohm
        alone.
-     - The sparam bench's record of Q1's current and the AC-coupled run
-       under R3.
+     - The own row q1_bias_blocked, run by the bias bench at every corner,
+       as under R3. A scratch copy with the plan's connection (no blocking
+       capacitor, QR1 copying 23.7 ohm) gave 0.608 mA on the bias bench at
+       typical, which that row fails. The copy was run by hand and is not
+       part of CI.

@@ -48,19 +48,20 @@ extracted yet.
 | First network against its prototype | at most 0.5 | 0.30 | dB |
 | Rollett K, lowest from 0.1 to 30 GHz | at least 1 | 137 | |
 | Rollett delta, highest from 0.1 to 30 GHz | at most 1 | 0.92 | |
+| Q1 current with RFIN blocked at DC (own row) | 0.72 to 0.88 | 0.797 | mA |
 
-The same run gives Q1 a collector current of 0.797 mA, and the settle bench
-shows a current ratio of 0.505 between the modes. Out of band, S21 peaks near
-18 GHz at 26 dB in high-gain mode, where K stays well above 1 (its lowest
-value over all corners is 51, at 18.6 GHz at fast_cold).
+The settle bench shows a current ratio of 0.505 between the modes. Out of
+band, S21 peaks near 18 GHz at 26 dB in high-gain mode, where K stays well
+above 1 (its lowest value over all corners is 51, at 18.6 GHz at fast_cold).
+The corners and the mismatch samples are in
+`build/signoff/alfspan/spec/table.md` after a run, and `signoff/pending` lists
+every row that is not met yet with its best figure.
 
 The curves below are drawn by `make plots` from the same run.
 
 ![S-parameters at typical](doc/s_parameters.png)
 
-![Noise figure at typical](doc/noise_figure.png) The corners, the mismatch
-samples and the open items are in `build/signoff/alfspan/spec/table.md` after a
-run, and `signoff/pending` lists every row that is not met yet.
+![Noise figure at typical](doc/noise_figure.png)
 
 ## 2. Ports
 
