@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/alfspan.toml
-BENCHES := sparam noise compress settle power headroom network
+BENCHES := sparam noise compress settle power headroom network bias
 
 .PHONY: all setup typical unit signoff test plots clean
 

@@ -2,17 +2,13 @@
 # test_noise.py : noise figure and device share measurement tests
 # ==============================================================================
 
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from alfspan import noise
+from common import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 SOURCE_NOISE = 4 * 1.380649e-23 * 290 * 50
 GRID = np.linspace(1.75e9, 10.25e9, 35)
 SPOTS = np.array([2e9, 6e9, 10e9])
@@ -70,16 +66,6 @@ def write_noise(path, columns):
             handle.write("".join(f" {value:.8e}" for value in row) + "\n")
 
 
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "alfspan.noise"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
-
 # ------------------------------------------------------------------------------
 # known answers
 # ------------------------------------------------------------------------------
@@ -100,7 +86,7 @@ def test_worst_in_band_both_orders(tmp_path, rising):
     excess[(GRID < 2e9) | (GRID > 10e9)] = 5
     write_noise(tmp_path / "noise.txt", noise_columns(GRID, excess))
 
-    result, figures = run(tmp_path)
+    result, figures = run_post("alfspan.noise", tmp_path)
     assert result.returncode == 0, result.stderr
     low, high = 10 * np.log10(2), 10 * np.log10(3)
     assert figures["nf_max_db"] == pytest.approx(high, abs=1e-5)
@@ -152,7 +138,7 @@ def test_sources_counted_once():
 def test_shares_of_real_names(tmp_path):
     write_noise(tmp_path / "noise.txt", noise_columns(GRID, np.ones(len(GRID))))
 
-    result, figures = run(tmp_path)
+    result, figures = run_post("alfspan.noise", tmp_path)
     assert result.returncode == 0, result.stderr
     for device, shares in DEVICE_SHARES.items():
         for ghz, share in zip((2, 6, 10), shares):
@@ -195,21 +181,21 @@ def test_bad_content_fails(tmp_path, damage, message):
     damage(columns)
     write_noise(tmp_path / "noise.txt", columns)
 
-    result, _ = run(tmp_path)
+    result, _ = run_post("alfspan.noise", tmp_path)
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
 
 
 def test_missing_file_fails(tmp_path):
-    result, _ = run(tmp_path)
+    result, _ = run_post("alfspan.noise", tmp_path)
     assert result.returncode == 2
     assert f"{tmp_path}/noise.txt: file not found" in result.stderr
 
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("")
-    result, _ = run(tmp_path)
+    result, _ = run_post("alfspan.noise", tmp_path)
     assert result.returncode == 2
     assert f"{tmp_path}/noise.txt: no data rows" in result.stderr
 
@@ -221,7 +207,7 @@ def test_garbled_line_fails(tmp_path):
     lines[4] = lines[4].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
 
-    result, _ = run(tmp_path)
+    result, _ = run_post("alfspan.noise", tmp_path)
     assert result.returncode == 2
     assert f"{tmp_path}/noise.txt:5: not a number" in result.stderr
     assert result.stdout == ""

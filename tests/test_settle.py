@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from alfspan import settle
+from common import call_main, write_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,13 +25,6 @@ TAU_S      = 40e-9
 # ------------------------------------------------------------------------------
 # Synthetic records
 # ------------------------------------------------------------------------------
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(f"{name:<15}" for name in names) + "\n")
-        for row in np.column_stack(columns):
-            handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
 
 
 def uneven_time(end=END_S, seed=2):
@@ -65,13 +59,6 @@ def write_run(folder):
     write_table(folder / settle.SETTLE_FILE, ["time", "v(lp)", settle.STAGES["q2"], settle.STAGES["q3"]],
                 [time, pin(time), stage(time), stage(time)])
 
-
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    with pytest.raises(SystemExit) as stop:
-        settle.main([])
-    captured = capsys.readouterr()
-    return stop.value.code, captured.out, captured.err
 
 # ------------------------------------------------------------------------------
 # Known answers
@@ -152,14 +139,14 @@ def test_command_line(tmp_path):
 
 
 def test_missing_file(tmp_path, monkeypatch, capsys):
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(settle.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert settle.SETTLE_FILE in err and "not found" in err
 
 
 def test_empty_file(tmp_path, monkeypatch, capsys):
     (tmp_path / settle.SETTLE_FILE).write_text("")
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(settle.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "no data rows" in err
 
@@ -170,7 +157,7 @@ def test_garbled_line(tmp_path, monkeypatch, capsys):
     lines = path.read_text().splitlines()
     lines[300] = " 5.0e-8 0.0 1.0 one"
     path.write_text("\n".join(lines) + "\n")
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(settle.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "not a number" in err
 
@@ -178,6 +165,6 @@ def test_garbled_line(tmp_path, monkeypatch, capsys):
 def test_missing_vector(tmp_path, monkeypatch, capsys):
     time = uneven_time()
     write_table(tmp_path / settle.SETTLE_FILE, ["time", "v(lp)", settle.STAGES["q2"]], [time, pin(time), stage(time)])
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(settle.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert f"{settle.STAGES['q3']} missing" in err

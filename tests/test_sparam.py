@@ -2,10 +2,6 @@
 # test_sparam.py : S-parameter and Rollett K measurement tests
 # ==============================================================================
 
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,8 +10,8 @@ from skrf.network import s2y
 
 from alfspan import sparam
 from alfspan.wrdata import MeasurementError
+from common import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 GRID = np.concatenate([[0.05e9], np.arange(1, 321) * 0.1e9])
 PAD_DB = 6.0
 COIL_HENRY = 1e-9
@@ -80,16 +76,6 @@ def write_mode(folder, mode, freq, y):
     write_port(folder / f"sparam_{mode}_p1.txt", freq, port1_in, port1_out)
     write_port(folder / f"sparam_{mode}_p2.txt", freq, port2_in, port2_out)
 
-
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "alfspan.sparam"], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
 
 # ------------------------------------------------------------------------------
 # known answers
@@ -197,7 +183,7 @@ def test_worst_of_modes(tmp_path, hg, lp):
     write_mode(tmp_path, "hg", GRID, admittances[hg](GRID))
     write_mode(tmp_path, "lp", GRID, admittances[lp](GRID))
 
-    result, figures = run(tmp_path)
+    result, figures = run_post("alfspan.sparam", tmp_path)
     assert result.returncode == 0, result.stderr
 
     close = {"rel": 1e-5, "abs": 1e-5}
@@ -270,7 +256,7 @@ def test_bad_input_fails(tmp_path, damage, message):
     write_mode(tmp_path, "lp", GRID, amplifier_admittance(GRID))
     damage(tmp_path)
 
-    result, _ = run(tmp_path)
+    result, _ = run_post("alfspan.sparam", tmp_path)
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""

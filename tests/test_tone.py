@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from alfspan import tone
+from common import call_main, write_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -21,13 +22,6 @@ HD3_DBC   = -40.0
 # ------------------------------------------------------------------------------
 # Synthetic records
 # ------------------------------------------------------------------------------
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(f"{name:<15}" for name in names) + "\n")
-        for row in np.column_stack(columns):
-            handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
 
 
 def uneven_time(span, shortest=0.3e-12, longest=1.2e-12, seed=1):
@@ -58,13 +52,6 @@ def write_run(folder, gain_db=GAIN_DB, output=OUTPUT_V, span=4e-9, time=None, po
     vsrc, vout = tran_record(time, output)
     write_table(folder / tone.TRAN_FILE, ["time", "v(src)", "v(rfout)"], [time, vsrc, vout])
 
-
-def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    with pytest.raises(SystemExit) as stop:
-        tone.main([])
-    captured = capsys.readouterr()
-    return stop.value.code, captured.out, captured.err
 
 # ------------------------------------------------------------------------------
 # Known answers
@@ -125,7 +112,7 @@ def test_command_line(tmp_path):
 def test_missing_file(tmp_path, monkeypatch, capsys, missing):
     write_run(tmp_path)
     os.remove(tmp_path / missing)
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(tone.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert missing in err and "not found" in err
 
@@ -133,7 +120,7 @@ def test_missing_file(tmp_path, monkeypatch, capsys, missing):
 def test_empty_file(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     (tmp_path / tone.TRAN_FILE).write_text("")
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(tone.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "no data rows" in err
 
@@ -144,27 +131,27 @@ def test_garbled_line(tmp_path, monkeypatch, capsys):
     lines = path.read_text().splitlines()
     lines[40] = " 3.1e-11 0.02x 0.1"
     path.write_text("\n".join(lines) + "\n")
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(tone.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "not a number" in err
 
 
 def test_record_too_short(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, span=1.5e-9)
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(tone.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "shorter than" in err
 
 
 def test_coarse_steps(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, time=np.arange(0, 4e-9, 20e-12))
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(tone.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "time step" in err
 
 
 def test_no_tone_ac_point(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, points=(5e9, 6.002e9, 7e9))
-    code, out, err = run_main(tmp_path, monkeypatch, capsys)
+    code, out, err = call_main(tone.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert "no ac point" in err
