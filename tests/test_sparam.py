@@ -2,7 +2,6 @@
 # test_sparam.py : S-parameter and Rollett K measurement tests
 # ==============================================================================
 
-
 import numpy as np
 import pytest
 import skrf
