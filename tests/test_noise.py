@@ -2,7 +2,6 @@
 # test_noise.py : noise figure and device share measurement tests
 # ==============================================================================
 
-
 import numpy as np
 import pytest
 
