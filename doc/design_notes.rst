@@ -36,9 +36,10 @@ R3a.
 1.4 Merged resistor missed the prototype at fast_cold
 -----------------------------------------------------
 
-The conversion is exact for the inductors when LD1 equals LD2 (a run with the
-pi replaced by its star form agreed within 0.001 dB), but merging R1 and R2
-into R3 is not. With LS0 = 4 nH, LD1 = LD2 = 6 nH and R1 = R2 = 500 ohm the
+The conversion is exact for the inductors when LD1 equals LD2. A copy of the
+network deck with the pi replaced by its star form, run by hand in ngspice at
+typical, agreed with the coupled pair within 0.001 dB. Merging R1 and R2 into
+R3 is not exact. With LS0 = 4 nH, LD1 = LD2 = 6 nH and R1 = R2 = 500 ohm the
 network bench gave 0.52 dB at typical and 0.67 dB at fast_cold, and with
 LS0 = 5 nH and LD = 4 nH it gave 0.86 dB at fast_cold. Unequal resistors with
 larger shunt coils keep the merged network closer. The prototype is now
