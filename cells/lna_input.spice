@@ -7,6 +7,7 @@
 * input coupling
 XCIN1  rfin in   cap_cmim w=57u l=57u             ; 2 x 4.9 pF, Q1's bias must not depend on the source's DC path
 XCIN2  rfin in   cap_cmim w=57u l=57u
+XRBL   rfin vss  vss  rppd w=0.5u l=38.6u         ; 20 kohm holds the pad at ground behind an AC-coupled source
 
 * common-base device
 XQ1    c1   b1   in   vss  npn13G2 Nx=10          ; 0.8 mA, re near 32 ohm for the 50 ohm match

@@ -72,3 +72,11 @@ and Q3 is 160 mV, while the emitter drop is only 118 mV there, because rsil
 falls to 0.735 times its value, so both stages cut off on the negative peaks.
 A larger emitter drop costs collector headroom at slow_hot, where Q3 has
 69 mV of Vcb left. This is not fixed yet and stands in ``signoff/pending``.
+
+1.8 Floating input pad
+----------------------
+
+With RFIN blocked at DC by the source as well as by the core's own coupling
+capacitor, the pad had no DC path, and the bias bench's operating point
+converged only through ngspice's transient fallback. A 20 kohm rppd from RFIN
+to ground now holds the pad. It loads the 50 ohm port by 0.25 %.

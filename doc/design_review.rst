@@ -37,7 +37,7 @@ The first review worked seven cases through the plan by hand.
        2, 6 and 10 GHz. At typical and 6 GHz Q1 takes 41 % of the added
        noise, R3a 25 %, the stage of Q2 12 %, that of Q3 10 % and the buffer 9 %,
        of which its base stopper takes 7 %.
-       The noise figure is 5.39 dB at typical and 6.23 dB at fast_hot.
+       The noise figure is 5.40 dB at typical and 6.24 dB at fast_hot.
    * - R2
      - A series-aiding tapped coil puts -M in the tap branch, and the
        converted network leaves its prototype.
@@ -91,8 +91,9 @@ The first review worked seven cases through the plan by hand.
        drops the base 0.15 V below VCC at typical.
      - The headroom bench records Q4's DC Vcb, its lowest instantaneous Vcb
        and the sink's lowest Vds. The drop follows Q4's current gain, from
-       56 mV at fast_cold to 367 mV at slow_hot, so the sink falls to
-       0.10 V at slow_hot and 0.14 V at slow_cold with the tone. This is
+       52 mV at fast_cold to 367 mV at slow_hot (both at 1.425 V), so the sink falls to
+       0.10 V at slow_hot and 0.14 V at slow_cold with the tone, and Q4's
+       Vcb swings to -0.13 V at its lowest. This is
        still open: the base feed needs a bias current of its own.
    * - R7
      - One MIM is limited to 5,625 um2, so the 10 pF and 20 pF capacitors

@@ -37,11 +37,11 @@ extracted yet.
 
 | Figure | Limit | Typical | Unit |
 |---|---|---|---|
-| S21, lowest from 2 to 10 GHz, high-gain | at least 11 | 15.83 | dB |
-| S21, lowest from 2 to 10 GHz, low-power | at least 5 | 12.64 | dB |
-| S11, highest from 2 to 10 GHz, both modes | at most -8 | -14.26 | dB |
-| Noise figure, highest from 2 to 10 GHz | at most 6.5 | 5.39 | dB |
-| Gain with a -22 dBm tone at 6 GHz | at least 11 | 15.89 | dB |
+| S21, lowest from 2 to 10 GHz, high-gain | at least 11 | 15.82 | dB |
+| S21, lowest from 2 to 10 GHz, low-power | at least 5 | 12.63 | dB |
+| S11, highest from 2 to 10 GHz, both modes | at most -8 | -14.22 | dB |
+| Noise figure, highest from 2 to 10 GHz | at most 6.5 | 5.40 | dB |
+| Gain with a -22 dBm tone at 6 GHz | at least 11 | 15.88 | dB |
 | Tone gain against small-signal gain | at most 1 | 0.68 | dB |
 | Collector-current error 200 ns after an LP edge | at most 3 | 0.14 | % |
 | DC power, high-gain | at most 35 | 28.16 | mW |
