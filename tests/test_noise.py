@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from alfspan import noise
-from common import run_post
+from common import run_post, write_table
 
 SOURCE_NOISE = 4 * 1.380649e-23 * 290 * 50
 GRID = np.linspace(1.75e9, 10.25e9, 35)
@@ -58,11 +58,7 @@ def noise_columns(freq, excess):
 
 def write_noise(path, columns):
     names = ["frequency"] + list(columns)
-    data = np.column_stack([columns["frequency"]] + list(columns.values()))
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(name.ljust(15) for name in names) + "\n")
-        for row in data:
-            handle.write("".join(f" {value:.8e}" for value in row) + "\n")
+    write_table(path, names, [columns["frequency"]] + list(columns.values()))
 
 
 # ------------------------------------------------------------------------------

@@ -2,17 +2,11 @@
 # test_settle.py : tests of the LP mode settling measurement
 # ==============================================================================
 
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 from alfspan import settle
-from common import call_main, write_table
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from common import call_main, run_post, write_table
 
 VDD        = 1.2
 RISE_S     = 100e-9
@@ -123,15 +117,13 @@ def test_zero_final_fails():
 
 def test_command_line(tmp_path):
     write_run(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "alfspan.settle"], cwd=ROOT, capture_output=True,
-                            text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result, figures = run_post("alfspan.settle", tmp_path)
     assert result.returncode == 0, result.stderr
 
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["ic_error_pct", "ic_error_q2_rise_pct", "ic_error_q2_fall_pct",
                              "ic_error_q3_rise_pct", "ic_error_q3_fall_pct",
                              "current_ratio_q2", "current_ratio_q3"]
-    assert float(figures["ic_error_pct"]) == pytest.approx(rise_error(TAU_S), rel=1e-4)
+    assert figures["ic_error_pct"] == pytest.approx(rise_error(TAU_S), rel=1e-4)
 
 # ------------------------------------------------------------------------------
 # Bad input

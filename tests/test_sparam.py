@@ -9,7 +9,7 @@ from skrf.network import s2y
 
 from alfspan import sparam
 from alfspan.wrdata import MeasurementError
-from common import run_post
+from common import run_post, write_table
 
 GRID = np.concatenate([[0.05e9], np.arange(1, 321) * 0.1e9])
 PAD_DB = 6.0
@@ -64,10 +64,8 @@ def amplifier_admittance(freq):
 
 
 def write_port(path, freq, rfin, rfout):
-    with open(path, "w") as handle:
-        handle.write(" frequency v(rfin) v(rfin) v(rfout) v(rfout)\n")
-        for row in zip(freq, rfin.real, rfin.imag, rfout.real, rfout.imag):
-            handle.write("".join(f" {value:.8e}" for value in row) + "\n")
+    write_table(path, ["frequency", "v(rfin)", "v(rfin)", "v(rfout)", "v(rfout)"],
+                [freq, rfin.real, rfin.imag, rfout.real, rfout.imag])
 
 
 def write_mode(folder, mode, freq, y):

@@ -3,16 +3,13 @@
 # ==============================================================================
 
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from alfspan import tone
-from common import call_main, write_table
+from common import call_main, run_post, write_table
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SOURCE_V  = 0.100
 OUTPUT_V  = 0.150
@@ -95,13 +92,11 @@ def test_double_amplitude_caught():
 
 def test_command_line(tmp_path):
     write_run(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "alfspan.tone"], cwd=ROOT, capture_output=True,
-                            text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result, figures = run_post("alfspan.tone", tmp_path)
     assert result.returncode == 0, result.stderr
 
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["gain_tone_db", "gain_deviation_db", "gain_ss_db", "vout_6g_mv", "hd3_dbc"]
-    assert float(figures["gain_tone_db"]) == pytest.approx(GAIN_DB, abs=0.01)
+    assert figures["gain_tone_db"] == pytest.approx(GAIN_DB, abs=0.01)
 
 # ------------------------------------------------------------------------------
 # Bad input
