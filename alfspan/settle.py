@@ -12,9 +12,10 @@ from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir,
 # Constants
 # ------------------------------------------------------------------------------
 
-SETTLE_S = 200e-9
-FINAL_S  = 20e-9
-EDGE_S   = 1e-9
+SETTLE_S  = 200e-9
+FINAL_S   = 20e-9
+EDGE_S    = 1e-9
+DEPARTURE = 0.1
 
 SETTLE_FILE = "settle.txt"
 STAGES      = {"q2": "v(xdut.xcore.xg2.e)", "q3": "v(xdut.xcore.xg3.e)"}
@@ -46,6 +47,19 @@ def find_edges(time, lp):
     return rise, fall
 
 
+def departure(time, lp, edge):
+    """Last time before a falling edge at which v(lp) still sits within 10% of its high level.
+
+    The mode switches' gates load the pin, so its edge is slower than the
+    source's and the stages move before the half-swing crossing.
+    """
+    low, high = np.min(lp), np.max(lp)
+    settled = np.flatnonzero((lp >= high - DEPARTURE * (high - low)) & (time <= edge))
+    if len(settled) == 0:
+        raise MeasurementError("v(lp) never reaches its high level before the falling edge")
+    return time[settled[-1]]
+
+
 def mean_over(time, signal, start, stop):
     grid = np.linspace(start, stop, 401)
     return np.mean(np.interp(grid, time, signal))
@@ -70,8 +84,9 @@ def settle_figures(time, lp, stages):
     errors = {}
     ratios = {}
     for stage, signal in stages.items():
-        # The low-power window stops one edge width short of the fall to keep the edge out of the mean
-        errors[f"{stage}_rise"], low_power = settle_error(time, signal, rise, fall - EDGE_S, f"{stage} rise")
+        # The low-power window stops one edge width short of the fall's start to keep the edge out of the mean
+        errors[f"{stage}_rise"], low_power = settle_error(time, signal, rise, departure(time, lp, fall) - EDGE_S,
+                                                          f"{stage} rise")
         errors[f"{stage}_fall"], high_gain = settle_error(time, signal, fall, time[-1], f"{stage} fall")
         ratios[stage] = low_power / high_gain
 

@@ -16,6 +16,7 @@ from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir,
 PORT_OHMS       = 50.0
 GAIN_BAND       = (2e9, 10e9)
 STABILITY_BAND  = (0.1e9, 30e9)
+ABOVE_BAND      = (10e9, 30e9)
 EDGE_TOLERANCE  = 1e-9
 
 MODES = {
@@ -101,10 +102,13 @@ def mode_figures(network):
         s11_max, _ = band_max(freq, network.s_db[:, 0, 0], GAIN_BAND)
         k_min, k_freq = band_min(freq, k, STABILITY_BAND)
         delta_max, _ = band_max(freq, abs(delta), STABILITY_BAND)
+        peak, peak_freq = band_max(freq, network.s_db[:, 1, 0], STABILITY_BAND)
+        above, _ = band_max(freq, network.s_db[:, 1, 0], ABOVE_BAND)
     except MeasurementError as error:
         raise MeasurementError(f"{network.name} mode: {error}") from None
     return {"s21_min": s21_min, "s21_max": s21_max, "s11_max": s11_max,
-            "k_min": k_min, "k_freq": k_freq, "delta_max": delta_max}
+            "k_min": k_min, "k_freq": k_freq, "delta_max": delta_max,
+            "peak": peak, "peak_freq": peak_freq, "above_band": above - s21_max}
 
 # ------------------------------------------------------------------------------
 # entry point
@@ -134,6 +138,10 @@ def main(argv):
     emit("k_lp_min", lp["k_min"])
     emit("k_hg_min_freq_ghz", hg["k_freq"] / 1e9)
     emit("k_lp_min_freq_ghz", lp["k_freq"] / 1e9)
+    for mode in MODES:
+        emit(f"s21_{mode}_peak_db", figures[mode]["peak"])
+        emit(f"s21_{mode}_peak_ghz", figures[mode]["peak_freq"] / 1e9)
+        emit(f"s21_{mode}_above_band_db", figures[mode]["above_band"])
 
 
 if __name__ == "__main__":

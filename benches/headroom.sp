@@ -36,8 +36,6 @@ save vcc xdut.c1 xdut.in xdut.c2 xdut.c3 xdut.xcore.xin.b1
 + xdut.xcore.vr2 xdut.xcore.xbias.bq2 xdut.xcore.xbias.eq2
 + xdut.xcore.vr3 xdut.xcore.xbias.bq3 xdut.xcore.xbias.eq3
 
-set vcb_all = ( )
-set vce_all = ( )
 let lp_value = 0
 foreach mode hg lp
   alterparam lp_on = $&lp_value
@@ -103,18 +101,51 @@ foreach mode hg lp
   echo "vce_qr1_peak_$mode = $&vce_qr1_peak"
   echo "vce_qr2_peak_$mode = $&vce_qr2_peak"
   echo "vce_qr3_peak_$mode = $&vce_qr3_peak"
-  set vcb_all = ( $vcb_all $&vcb_q1 $&vcb_q2 $&vcb_q3 $&vcb_q4 $&vcb_qr1 $&vcb_qr2 $&vcb_qr3 )
-  set vce_all = ( $vce_all $&vce_q1_peak $&vce_q2_peak $&vce_q3_peak $&vce_q4_peak $&vce_qr1_peak $&vce_qr2_peak $&vce_qr3_peak )
   echo "vcb_q4_low_$mode = $&vcb_q4_low"
   echo "vds_sink_low_$mode = $&vds_sink_low"
+
+  * worst of this mode
+  * Values stay in vectors, because compose reads "0.2 -0.03" from a word
+  * list as the single value 0.17 and would hide a negative Vcb.
+  let vcb_mode = vector(7)
+  let vcb_mode[0] = vcb_q1
+  let vcb_mode[1] = vcb_q2
+  let vcb_mode[2] = vcb_q3
+  let vcb_mode[3] = vcb_q4
+  let vcb_mode[4] = vcb_qr1
+  let vcb_mode[5] = vcb_qr2
+  let vcb_mode[6] = vcb_qr3
+  let vce_mode = vector(7)
+  let vce_mode[0] = vce_q1_peak
+  let vce_mode[1] = vce_q2_peak
+  let vce_mode[2] = vce_q3_peak
+  let vce_mode[3] = vce_q4_peak
+  let vce_mode[4] = vce_qr1_peak
+  let vce_mode[5] = vce_qr2_peak
+  let vce_mode[6] = vce_qr3_peak
+  let vcb_low = vecmin(vcb_mode)
+  let vce_high = vecmax(vce_mode)
+  echo "vcb_min_$mode = $&vcb_low"
+  echo "vce_max_$mode = $&vce_high"
+  if lp_value = 0
+    set vcb_hg = "$&vcb_low"
+    set vce_hg = "$&vce_high"
+  else
+    set vcb_lp = "$&vcb_low"
+    set vce_lp = "$&vce_high"
+  end
   let lp_value = 1
 end
 
 * worst over both modes
-compose vcb_list values $vcb_all
-compose vce_list values $vce_all
-let vcb_min_v = vecmin(vcb_list)
-let vce_max_v = vecmax(vce_list)
+let vcb_min_v = $vcb_hg
+if $vcb_lp < vcb_min_v
+  let vcb_min_v = $vcb_lp
+end
+let vce_max_v = $vce_hg
+if $vce_lp > vce_max_v
+  let vce_max_v = $vce_lp
+end
 echo "vcb_min_v = $&vcb_min_v"
 echo "vce_max_v = $&vce_max_v"
 .endc

@@ -18,10 +18,10 @@ XCORE  pin pin_e c1 x1 n1 c2 x2 n2 c3 x3 n3 pout pvcc 0 piref lp alfspan_core
 CPIN   pin   0    60f
 CPOUT  pout  0    60f
 XLIN   pin_e 0    coil      l=12n
-XP1    c1    n1   pd1       net_proto ls0=5n ld1=8n ld2=8n r1_l=106.9u r2_l=52.8u ; R1=750 R2=375
+XP1    c1    n1   pd1       net_proto ls0=5n ld1=16n ld2=16n r1_l=99.7u r2_l=74.45u ; R1=700 R2=525
 
 * R1 and R2 return where R3a does, through R_D1 and its decap
-XPRD   pd1   pvcc 0         rppd w=2u l=1.2u
+XPRD   pd1   pvcc 0         rppd w=10u l=1.3u
 XPCD   pd1   0              cap_cmim w=57u l=57u
 XT2    c2    x2   n2        coil_pair l1=0.4n l2=0.4n k=0.5 lossless=1
 XT3    c3    x3   n3        coil_pair l1=0.4n l2=0.4n k=0.5 lossless=1

@@ -15,8 +15,8 @@ XCORE  rfin in c1 x1 n1 c2 x2 n2 c3 x3 n3 rfout vcc vss iref lp alfspan_core
 XLIN   in   vss  coil      l=12n                ; its 45 ohm sets Q1's bias, so it stays lossy
 
 * inter-stage networks, lossless=1 for the prototype comparison
-XT1    c1   x1   n1   coil_pair l1=4.952n l2=4.952n k=0.6154 lossless={lossless} ; LS0=5n LD1=8n LD2=8n R1=750 R2=375
-XT2    c2   x2   n2   coil_pair l1=0.4n   l2=0.4n   k=0.5    lossless={lossless} ; LS0=0.6n LD1=0.6n LD2=0.6n R1=110 R2=110
-XT3    c3   x3   n3   coil_pair l1=0.4n   l2=0.4n   k=0.5    lossless={lossless} ; LS0=0.6n LD1=0.6n LD2=0.6n R1=120 R2=120
+XT1    c1   x1   n1   coil_pair l1=9.081n l2=9.081n k=0.7619 lossless={lossless} ; LS0=5n LD1=16n LD2=16n R1=700 R2=525
+XT2    c2   x2   n2   coil_pair l1=0.4n   l2=0.4n   k=0.5    lossless={lossless} ; LS0=0.6n LD1=0.6n LD2=0.6n R1=95 R2=95
+XT3    c3   x3   n3   coil_pair l1=0.4n   l2=0.4n   k=0.5    lossless={lossless} ; LS0=0.6n LD1=0.6n LD2=0.6n R1=137 R2=137
 
 .ends alfspan

@@ -35,11 +35,11 @@ XRE1   eq1  vss  vss  rppd w=1u l=1.478u          ; 452 ohm, 10 x the DC resista
 * QR2 and QR3, copies of the gain stages at 1/10
 XQR2   vr2  bq2  eq2  vss  npn13G2 Nx=1
 XRN2   vr2  bq2  vss  rppd w=0.5u l=194u          ; 100 kohm, 10 x the base feed
-XRE2   eq2  vss  vss  rsil w=1u l=56.4u           ; 400 ohm, 10 x Re
+XRE2   eq2  vss  vss  rppd w=1u l=2.051u          ; 600 ohm of rppd, so Q2's emitter drop ignores rsil's spread
 XCR2   vr2  vss  cap_cmim w=36.5u l=36.5u
 XQR3   vr3  bq3  eq3  vss  npn13G2 Nx=1
 XRN3   vr3  bq3  vss  rppd w=0.5u l=194u
-XRE3   eq3  vss  vss  rsil w=1u l=56.4u
+XRE3   eq3  vss  vss  rppd w=1u l=1.5u            ; 455 ohm, less drop than QR2 for Q3's collector headroom
 XCR3   vr3  vss  cap_cmim w=36.5u l=36.5u
 
 * sink reference

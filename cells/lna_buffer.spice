@@ -6,12 +6,14 @@
 
 * input coupling and base stopper
 XCC    nin  bi   cap_cmim w=36.5u l=36.5u         ; 2 pF
-XRS    bi   b4   vss  rppd w=4u l=1.3u            ; 100 ohm stopper against the follower's negative input resistance
+XRS    bi   b4   vss  rppd w=10u l=0.885u         ; 30 ohm stopper against the follower's negative input resistance
 
 * base feed
 XRF    vcc  f4   vss  rppd w=1u l=3.6u            ; 1 kohm
 XCF    f4   vss  cap_cmim w=36.5u l=36.5u
-XRB    f4   bi   vss  rppd w=1u l=38.4u           ; 10 kohm, with Q4's base current holds the base 0.1 to 0.15 V below VCC
+XMF    f4   vn   vss  vss  sg13_lv_nmos w=5u l=0.5u ng=1
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u             ; 100 uA through XRF holds the base below VCC whatever Q4's current gain
+XRB    f4   bi   vss  rppd w=1u l=3.6u            ; 1 kohm, Q4's base current drops little here
 
 * follower and sink
 XQ4    vcc  b4   e4   vss  npn13G2 Nx=10          ; 8 mA

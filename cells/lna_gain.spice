@@ -3,13 +3,13 @@
 * ==============================================================================
 
 .subckt lna_gain nin c x vr vcc vss lp
-+ re_l=10.2u r3_l=14.5u rlp_l=1.03u
++ nx=10 re_l=10.2u r3_l=14.5u rlp_l=1.03u
 
 * input coupling
 XCC    nin  b    cap_cmim w=36.5u l=36.5u         ; 2 pF, 20 ns with the base feed
 
 * gain device
-XQ     c    b    e    vss  npn13G2 Nx=10          ; 4 mA high-gain, 2 mA low-power
+XQ     c    b    e    vss  npn13G2 Nx={nx}        ; 4 mA high-gain, 2 mA low-power
 XRE    e    vss  vss  rsil w=2u l={re_l}          ; degeneration sets the gain near 1
 
 * base bias
@@ -19,8 +19,8 @@ XRB    vr   b    vss  rppd w=1u l=38.4u           ; 10 kohm, mirror copy at 1/10
 XR3    x    d    vss  rsil w=2u l={r3_l}          ; R1||R2 of the next prototype
 XCD    d    vss  cap_cmim w=57u l=57u
 XRLP   d    vcc  vss  rppd w=4u l={rlp_l}         ; carries the halved current in low-power mode
-XMB    d    lp   vcc  vcc  sg13_hv_pmos w=1000u l=0.45u ng=50
-+ as=196p ad=190p ps=1060u pd=1019u             ; bridge, on in high-gain mode
+XMB    d    lp   vcc  vcc  sg13_hv_pmos w=2000u l=0.45u ng=100
++ as=392p ad=380p ps=2120u pd=2038u             ; bridge, on in high-gain mode
 
 * wire loads, estimated
 CW1    b    vss  6f

@@ -160,3 +160,27 @@ def test_missing_vector(tmp_path, monkeypatch, capsys):
     code, out, err = call_main(settle.main, tmp_path, monkeypatch, capsys)
     assert code == 2 and out == ""
     assert f"{settle.STAGES['q3']} missing" in err
+
+
+# ------------------------------------------------------------------------------
+# Slow pin edge
+# ------------------------------------------------------------------------------
+
+
+def rc_pin(time, tau):
+    """v(lp) behind the source resistor and the switches' gate capacitance."""
+    charged = VDD * (1 - np.exp(-np.clip(time - RISE_S, 0, None) / tau))
+    at_fall = VDD * (1 - np.exp(-(FALL_S - RISE_S) / tau))
+    return np.where(time < FALL_S, charged, at_fall * np.exp(-(time - FALL_S) / tau))
+
+
+def test_slow_pin_edge_keeps_the_final_window_clear():
+    tau_pin = 8e-9
+    time = uneven_time()
+    figures = settle.settle_figures(time, rc_pin(time, tau_pin), {"q2": stage(time), "q3": stage(time)})
+
+    # The stages move from the source's edge, before the pin's half-swing crossing
+    half_delay = tau_pin * np.log(2)
+    expected = 100 * (HIGH_GAIN - LOW_POWER) * np.exp(-(200e-9 + half_delay) / TAU_S) / LOW_POWER
+    assert figures["ic_error_q3_rise_pct"] == pytest.approx(expected, rel=1e-3)
+    assert figures["current_ratio_q3"] == pytest.approx(LOW_POWER / HIGH_GAIN, rel=1e-4)

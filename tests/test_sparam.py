@@ -199,7 +199,12 @@ def test_worst_of_modes(tmp_path, hg, lp):
     assert figures["delta_max"] == pytest.approx(1.0, **close)
     assert figures[f"k_{'hg' if hg == 'amplifier' else 'lp'}_min"] == pytest.approx(-0.61975, **close)
     assert figures[f"k_{'lp' if hg == 'amplifier' else 'hg'}_min"] == pytest.approx(1.0, **close)
-    assert len(figures) == 15
+    assert figures[f"s21_{'hg' if hg == 'amplifier' else 'lp'}_peak_db"] == pytest.approx(20 * np.log10(2), **close)
+    assert figures[f"s21_{'lp' if hg == 'amplifier' else 'hg'}_peak_ghz"] == pytest.approx(0.1, **close)
+    coil = coil_figures()
+    assert figures[f"s21_{'lp' if hg == 'amplifier' else 'hg'}_above_band_db"] == pytest.approx(
+        coil["s21_min"] - coil["s21_max"], **close)
+    assert len(figures) == 21
 
 # ------------------------------------------------------------------------------
 # bad input
@@ -257,3 +262,25 @@ def test_bad_input_fails(tmp_path, damage, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# resonance above the band
+# ------------------------------------------------------------------------------
+
+
+def peaked_network(peak_ghz):
+    freq = np.arange(1, 301) * 0.1e9
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 1, 0] = 2.0
+    s[:, 0, 1] = 0.01
+    s[np.isclose(freq, peak_ghz * 1e9), 1, 0] = 4.0
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50, name="hg")
+
+
+@pytest.mark.parametrize("peak_ghz, above", [(18.0, 20 * np.log10(2)), (5.0, -20 * np.log10(2))])
+def test_peak_above_band(peak_ghz, above):
+    figures = sparam.mode_figures(peaked_network(peak_ghz))
+    assert figures["peak"] == pytest.approx(20 * np.log10(4), abs=1e-9)
+    assert figures["peak_freq"] == pytest.approx(peak_ghz * 1e9)
+    assert figures["above_band"] == pytest.approx(above, abs=1e-9)
