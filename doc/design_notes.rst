@@ -63,15 +63,15 @@ than its rows. The noise reader joins such fields back into one name before
 reading. Each device's total is counted once, because ngspice writes it
 beside its sources.
 
-1.7 Gain stages clip at fast_cold (open)
-----------------------------------------
+1.7 Gain stages clip at fast_cold
+---------------------------------
 
 After the prototype change of 1.4 the tone gain deviation reached 1.28 dB at
 fast_cold against the 1 dB limit (0.68 dB at typical). The base swing of Q2
 and Q3 is 160 mV, while the emitter drop is only 118 mV there, because rsil
 falls to 0.735 times its value, so both stages cut off on the negative peaks.
-A larger emitter drop costs collector headroom at slow_hot, where Q3 has
-69 mV of Vcb left. This is not fixed yet and stands in ``signoff/pending``.
+The references of Q2 and Q3 now have rppd emitter resistors, so the stages'
+emitter drop no longer follows rsil (see 1.10 for their values).
 
 1.8 Floating input pad
 ----------------------
@@ -80,3 +80,57 @@ With RFIN blocked at DC by the source as well as by the core's own coupling
 capacitor, the pad had no DC path, and the bias bench's operating point
 converged only through ngspice's transient fallback. A 20 kohm rppd from RFIN
 to ground now holds the pad. It loads the 50 ohm port by 0.25 %.
+
+1.9 Merged resistor with a larger R3a
+-------------------------------------
+
+The retune tried for the noise figure (R3a of 400 ohm, T1 from LS0 = 7.5 nH,
+LD1 = LD2 = 12 nH, R1 = 1200 and R2 = 600 ohm) broke the prototype match:
+2.4 dB at typical and 3.2 dB at slow_hot on the network bench. Merging R1 and
+R2 is exact only where both are small against the reactance of the three
+coils, which no longer held at 2 to 4 GHz. A sweep of LS0, LD and the R1 to
+R2 ratio showed the error falling with smaller LS0, larger LD and smaller
+R3, and never below 0.6 dB with R3a at 400 ohm. T1 now comes from
+LS0 = 5 nH, LD1 = LD2 = 16 nH, R1 = 700 and R2 = 525 ohm (R3a of 300 ohm),
+which keeps the error at 0.45 dB or less at every corner. The noise figure
+lost to the smaller R3a was recovered with Q4's base stopper (100 to 30 ohm)
+and Q2 at Nx=8.
+
+1.10 Cold headroom of the gain stages
+-------------------------------------
+
+With both references at 620 ohm of rppd the compression row held at
+fast_cold (0.76 dB), but Q3's DC Vcb at 1.425 V fell to -70 mV at slow_cold
+and to -113 mV with fast HBTs and slow passives at -20 C. The emitter drop
+no longer shrinks in the cold as an rsil drop did, while Vbe grows by about
+80 mV. The LP bridge also dropped 66 mV at slow_cold, because a 1000 um
+thick-oxide PMOS has about 11 ohm there. The fix has three parts: the
+bridges are 2000 um wide, R3 of the second network is cut to 47 ohm and that
+of the third raised to 68 ohm (T2 and T3 prototypes with R1 = R2 = 95 and
+137 ohm), so that Q3 needs less input swing, and the references are set
+apart, 600 ohm for Q2, whose clipping sets the compression figure, and
+455 ohm for Q3. Every gain device keeps 14 mV or more at 1.425 V and the
+compression is 0.92 dB at fast_cold.
+
+1.11 Headroom bench folded negative values
+------------------------------------------
+
+The headroom bench collected each mode's Vcb and Vce values in a word list
+and read them back with ``compose ... values``. ngspice parses ``0.2 -0.03``
+in such a list as the single value 0.17, so a negative Vcb was added to its
+neighbour and the bench reported the diode-connected references' few
+millivolts while Q3 sat at -70 mV. The values now stay in vectors, and the
+worst of each mode is taken with ``vecmin`` and ``vecmax``. A copy of the
+first build's cells run through the corrected bench at the five corners of
+the limits gave no negative value.
+
+1.12 Settle window met the slow LP edge
+---------------------------------------
+
+With the wider LP bridges the pin's edge slowed to about 5 ns behind its
+1 kohm source, while the settle measurement ended the low-power final-value
+window 1 ns before the half-swing crossing. Q3's emitter already moved in
+that window at fast_hot, and the error read 2.7 % where the waveform showed
+0.01 %. The window now ends 1 ns before the pin leaves the last 10 % of its
+high level, and a test with an RC-shaped pin edge holds the measurement to
+its known answer.

@@ -140,3 +140,239 @@ A second reading of the plan found two more cases. Both held for the plan.
        capacitor, QR1 copying 23.7 ohm) gave 0.608 mA on the bias bench at
        typical, which that row fails. The copy was run by hand and is not
        part of CI.
+
+4. Findings on the first build
+==============================
+
+The first build (schematic, estimated wire loads) was simulated at every
+corner and at six crossings, and six faults were found. The figures in the
+last column are from the schematic with the estimated loads of D5, made by
+``signoff run signoff/alfspan.toml`` and ``make crossings``. The extracted
+figures are in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Gain deviation of 1.27 dB at fast_cold and 1.06 dB with slow HBTs
+       and fast passives at -20 C. The mirrors held the gain stages'
+       current fixed while rsil fell to 0.735 of its value, so Q2 and Q3
+       cut off on the negative peaks.
+     - serious
+     - QR2 and QR3 have rppd emitter resistors of 600 and 455 ohm, so each
+       stage's emitter drop follows a stable rppd drop. The two values
+       differ because Q2 sets the compression and Q3 the cold headroom
+       (design notes 1.10).
+     - The compression row at every corner, the two slow-HBT crossings
+       among them: 0.92 dB at fast_cold, 0.72 dB at the cold crossing,
+       0.51 dB at typical.
+   * - D2
+     - High-gain S21 peaked at 25.9 dB at 18.1 GHz at typical, 10 dB over
+       the band, because T1 resonates in series with Q1's collector and
+       Q2's input and R3a sits behind the tap branch.
+     - serious
+     - A 3.5 kohm rppd from c1 to n1 inside the core. The network bench's
+       prototype copy contains the same core, so the damper stands in both
+       networks that it compares.
+     - The sparam bench prints the S21 peak from 0.1 to 30 GHz, its
+       frequency and its height over the in-band maximum in each mode. No
+       point above 10 GHz lies more than 2.4 dB over the in-band maximum at
+       any corner (low-power mode, fast_cold, 14 GHz). The aim was 3 dB.
+   * - D3
+     - Noise figure of 6.24 dB at fast_hot and 6.90 dB with slow HBTs and
+       fast passives at 85 C.
+     - serious
+     - R3a from 250 to 300 ohm with R_D1 cut to 41 ohm, Q2 at Nx=8, Q4's
+       base stopper from 100 to 30 ohm. The 400 ohm R3a of the review's
+       trial broke the prototype match (design notes 1.9).
+     - The noise row at every corner: 6.35 dB at the hot crossing, 6.07 dB
+       at slow_hot, 4.90 dB at typical, which meets the 5 dB stretch row.
+       The aim of 6 dB at every corner was missed by 0.35 dB at the hot
+       crossing and by 0.07 dB at slow_hot.
+   * - D4
+     - Q4's base drop followed its current gain, so the sink fell into
+       triode at slow_hot (0.10 V with the tone).
+     - serious
+     - An NMOS copy of the sink reference draws 100 uA through the 1 kohm
+       feed, and the base resistor is cut from 10 to 1 kohm.
+     - The headroom bench records the sink's lowest Vds and Q4's lowest
+       Vcb at every corner (section 6).
+   * - D5
+     - c1, n1 and the MIM bottom plates carried no parasitic estimate.
+       With them, S21 at slow_hot fell to 10.4 dB.
+     - serious
+     - Estimated loads on in (63 fF), c1 (15 fF), n1 (30 fF), n2 and n3
+       (16 fF) and RFOUT (32 fF), and T1 retuned against them from a
+       prototype of LS0 = 5 nH, LD1 = LD2 = 16 nH, R1 = 700 and
+       R2 = 525 ohm. The estimates left the cells once the core was drawn.
+     - S21 of 12.54 dB at slow_hot and 12.41 dB at the hot crossing with
+       the estimates, against the aim of 12 dB. The extracted figures are
+       in section 7.
+   * - D6
+     - Two of the crossings missed rows (D1 and D3).
+     - minor
+     - Slow HBTs against fast passives, cold and hot, are corners of
+       ``signoff/alfspan.toml``. The other four crossings run by
+       ``make crossings`` (section 5).
+     - Every row at both added corners in every signoff run.
+
+5. Crossings
+============
+
+Every bench was run once on the schematic with the estimated loads at the
+six crossings by ``make crossings`` (MOS process with the HBTs, 1.5 V where
+the crossing names no supply). No binding row missed. The table gives the
+worst figure of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - Crossing
+     - S21 HG (dB)
+     - S21 LP (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Compr. (dB)
+     - Settle (%)
+     - Vce max (V)
+     - Proto (dB)
+     - K min
+   * - fast, 85 C, 1.425 V
+     - 14.61
+     - 11.94
+     - -13.35
+     - 5.70
+     - 0.51
+     - 0.01
+     - 1.431
+     - 0.43
+     - 98
+   * - slow, -20 C, 1.575 V
+     - 16.02
+     - 14.13
+     - -11.14
+     - 4.35
+     - 0.49
+     - 0.04
+     - 1.431
+     - 0.40
+     - 96
+   * - slow HBTs, fast passives, -20 C
+     - 14.65
+     - 12.45
+     - -11.83
+     - 4.90
+     - 0.72
+     - 0.00
+     - 1.500
+     - 0.37
+     - 83
+   * - slow HBTs, fast passives, 85 C
+     - 12.41
+     - 9.79
+     - -13.30
+     - 6.35
+     - 0.42
+     - 0.00
+     - 1.418
+     - 0.39
+     - 142
+   * - fast HBTs, slow passives, -20 C
+     - 18.24
+     - 16.32
+     - -10.41
+     - 3.77
+     - 0.63
+     - 0.38
+     - 1.444
+     - 0.44
+     - 54
+   * - fast HBTs, slow passives, 85 C
+     - 14.91
+     - 12.80
+     - -13.27
+     - 5.14
+     - 0.37
+     - 0.20
+     - 1.374
+     - 0.45
+     - 80
+
+The lowest DC Vcb at 1.425 V is that of a diode-connected reference
+(0.8 to 4 mV) at every crossing. The gain devices keep 14 mV or more, the
+least being Q2 with fast HBTs and slow passives at -20 C.
+
+6. Records
+==========
+
+The stopper sweep of R5 was run on the schematic with the estimated loads
+at fast_cold. K does not depend on the stopper in this range, and its
+minimum sits near 1.3 GHz, far below Q4's resonance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Stopper
+     - K, high-gain
+     - at
+     - K, low-power
+     - at
+   * - 21 ohm (-30 %)
+     - 64.6
+     - 1.4 GHz
+     - 48.7
+     - 1.3 GHz
+   * - 30 ohm
+     - 64.6
+     - 1.4 GHz
+     - 48.7
+     - 1.3 GHz
+   * - 39 ohm (+30 %)
+     - 64.7
+     - 1.4 GHz
+     - 48.7
+     - 1.3 GHz
+
+For D4 the headroom bench gives, at 1.425 V in high-gain mode with the
+-22 dBm tone, the sink's lowest Vds and Q4's lowest instantaneous Vcb
+below. The DC Vcb of Q4 is 120 to 202 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Sink Vds, lowest (V)
+     - Q4 Vcb, lowest (V)
+   * - tt
+     - 0.218
+     - -0.044
+   * - slow_cold
+     - 0.154
+     - -0.036
+   * - slow_hot
+     - 0.242
+     - 0.050
+   * - fast_cold
+     - 0.175
+     - -0.118
+   * - fast_hot
+     - 0.304
+     - -0.047
+   * - fast HBTs, slow passives, -20 C
+     - 0.145
+     - -0.106
+
+At slow_hot, the case of D4, the sink now keeps 0.242 V. At the cold
+corners Q4's higher Vbe pulls its emitter down, so the sink dips to
+0.15 V on the tone's negative peaks, and Q4's collector-base junction
+sees up to 0.12 V of forward bias for part of each cycle. The compression
+row covers the effect on the signal.
