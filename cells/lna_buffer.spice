@@ -16,9 +16,9 @@ XMF    f4   vn   vss  vss  sg13_lv_nmos w=5u l=0.5u ng=1
 XRB    f4   bi   vss  rppd w=1u l=3.6u            ; 1 kohm, Q4's base current drops little here
 
 * follower and sink
-XQ4    vcc  b4   e4   vss  npn13G2 Nx=10          ; 8 mA
+XQ4    vcc  b4   e4   vss  npn13G2 Nx=10          ; 9 mA
 XMS    e4   vn   vss  vss  sg13_lv_nmos w=400u l=0.5u ng=40
-+ as=79p ad=76p ps=435.8u pd=415.2u               ; 80 x the reference, saturated down to 0.2 V
++ as=79p ad=76p ps=435.8u pd=415.2u               ; 80 x the reference, 9 mA with its drain at 0.48 V
 
 * output coupling
 XCO    e4   out  cap_cmim w=57.7u l=57.7u         ; 5 pF

@@ -19,7 +19,7 @@ XCB2   b1   vss  cap_cmim w=57u l=57u
 
 * load
 XR3A   x1   d1   vss  rsil w=1u l=41.56u          ; 300 ohm, R1||R2 of the first prototype
-XRD1   d1   vcc  vss  rppd w=10u l=1.3u           ; 41 ohm, keeps Vce below 1.5 V at the high supply
+XRD1   d1   vcc  vss  rppd w=10u l=1.3u           ; 41 ohm, keeps Q1's Vce below 1.5 V at the high supply
 XCD1   d1   vss  cap_cmim w=57u l=57u
 
 * wire loads, estimated
