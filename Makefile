@@ -2,12 +2,15 @@
 # Makefile : set-up, typical run and tests of alfspan
 # ==============================================================================
 
-PYTHON  ?= python3
-VENV    := .venv
-CONFIG  := signoff/alfspan.toml
-BENCHES := sparam noise compress settle power headroom network bias
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV       := .venv
+CONFIG     := signoff/alfspan.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES    := sparam noise compress settle power headroom network bias
+LAYOUT     := build/gds/alfspan_core.gds
 
-.PHONY: all setup typical unit signoff test plots clean
+.PHONY: all setup typical unit signoff test crossings plots layout gds layout-png clean
 
 all: test
 
@@ -38,14 +41,38 @@ typical: setup
 unit: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# Every configuration runs whole, and a failing one stops the target
+signoff: setup layout
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
+
+# Every bench once at the six crossings, outside CI
+CROSSINGS := fast_hot_low slow_cold_high slowhbt_fastrc_cold slowhbt_fastrc_hot fasthbt_slowrc_cold fasthbt_slowrc_hot
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench-$$corner | grep "^row" || exit 1; \
+	done; done | tee build/crossings/rows.txt
 
 # Curves for the datasheet, from the last whole signoff run
 plots: setup
 	$(VENV)/bin/python doc/plots.py
+
+# ------------------------------------------------------------------------------
+# layout of the core
+# ------------------------------------------------------------------------------
+
+# Always redrawn, because the script takes seconds and a patched script must never meet an older GDS
+layout:
+	$(PYTHON_EXE) layout/alfspan_core.py $(LAYOUT)
+
+gds: layout
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/alfspan_core.png
 
 clean:
 	rm -rf build $(VENV)

@@ -18,7 +18,7 @@ EDGE_S    = 1e-9
 DEPARTURE = 0.1
 
 SETTLE_FILE = "settle.txt"
-STAGES      = {"q2": "v(xdut.xcore.xg2.e)", "q3": "v(xdut.xcore.xg3.e)"}
+STAGES      = {"q2": "v(xdut.xcore.e2)", "q3": "v(xdut.xcore.e3)"}
 
 # ------------------------------------------------------------------------------
 # Measurement

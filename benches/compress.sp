@@ -36,7 +36,7 @@ ac lin 1 6g 6g
 wrdata tone_ac.txt v(rfout)
 
 * large signal
-tran 1p 10n 0 1p
+tran 4p 10n 0 4p
 wrdata tone_tran.txt v(src) v(rfout)
 .endc
 .end

@@ -29,34 +29,34 @@ RS2    rfout  0      50
 
 .control
 set num_threads=1
-save vcc xdut.c1 xdut.in xdut.c2 xdut.c3 xdut.xcore.xin.b1
-+ xdut.xcore.xg2.b xdut.xcore.xg2.e xdut.xcore.xg3.b xdut.xcore.xg3.e
-+ xdut.xcore.xbuf.b4 xdut.xcore.xbuf.e4
-+ xdut.xcore.vr1 xdut.xcore.xbias.bq1 xdut.xcore.xbias.eq1
-+ xdut.xcore.vr2 xdut.xcore.xbias.bq2 xdut.xcore.xbias.eq2
-+ xdut.xcore.vr3 xdut.xcore.xbias.bq3 xdut.xcore.xbias.eq3
+save vcc xdut.c1 xdut.in xdut.c2 xdut.c3 xdut.xcore.b1
++ xdut.xcore.b2 xdut.xcore.e2 xdut.xcore.b3 xdut.xcore.e3
++ xdut.xcore.b4 xdut.xcore.e4
++ xdut.xcore.vr1 xdut.xcore.bq1 xdut.xcore.eq1
++ xdut.xcore.vr2 xdut.xcore.bq2 xdut.xcore.eq2
++ xdut.xcore.vr3 xdut.xcore.bq3 xdut.xcore.eq3
 
 let lp_value = 0
 foreach mode hg lp
   alterparam lp_on = $&lp_value
   reset
-  tran 1p 10n 0 1p
+  tran 4p 10n 0 4p
 
   * junction voltages
-  let cb_q1  = v(xdut.c1) - v(xdut.xcore.xin.b1)
-  let cb_q2  = v(xdut.c2) - v(xdut.xcore.xg2.b)
-  let cb_q3  = v(xdut.c3) - v(xdut.xcore.xg3.b)
-  let cb_q4  = v(vcc) - v(xdut.xcore.xbuf.b4)
-  let cb_qr1 = v(xdut.xcore.vr1) - v(xdut.xcore.xbias.bq1)
-  let cb_qr2 = v(xdut.xcore.vr2) - v(xdut.xcore.xbias.bq2)
-  let cb_qr3 = v(xdut.xcore.vr3) - v(xdut.xcore.xbias.bq3)
+  let cb_q1  = v(xdut.c1) - v(xdut.xcore.b1)
+  let cb_q2  = v(xdut.c2) - v(xdut.xcore.b2)
+  let cb_q3  = v(xdut.c3) - v(xdut.xcore.b3)
+  let cb_q4  = v(vcc) - v(xdut.xcore.b4)
+  let cb_qr1 = v(xdut.xcore.vr1) - v(xdut.xcore.bq1)
+  let cb_qr2 = v(xdut.xcore.vr2) - v(xdut.xcore.bq2)
+  let cb_qr3 = v(xdut.xcore.vr3) - v(xdut.xcore.bq3)
   let ce_q1  = v(xdut.c1) - v(xdut.in)
-  let ce_q2  = v(xdut.c2) - v(xdut.xcore.xg2.e)
-  let ce_q3  = v(xdut.c3) - v(xdut.xcore.xg3.e)
-  let ce_q4  = v(vcc) - v(xdut.xcore.xbuf.e4)
-  let ce_qr1 = v(xdut.xcore.vr1) - v(xdut.xcore.xbias.eq1)
-  let ce_qr2 = v(xdut.xcore.vr2) - v(xdut.xcore.xbias.eq2)
-  let ce_qr3 = v(xdut.xcore.vr3) - v(xdut.xcore.xbias.eq3)
+  let ce_q2  = v(xdut.c2) - v(xdut.xcore.e2)
+  let ce_q3  = v(xdut.c3) - v(xdut.xcore.e3)
+  let ce_q4  = v(vcc) - v(xdut.xcore.e4)
+  let ce_qr1 = v(xdut.xcore.vr1) - v(xdut.xcore.eq1)
+  let ce_qr2 = v(xdut.xcore.vr2) - v(xdut.xcore.eq2)
+  let ce_qr3 = v(xdut.xcore.vr3) - v(xdut.xcore.eq3)
 
   * DC before the tone
   meas tran vcb_q1  avg cb_q1 from=3n to=5n
@@ -80,7 +80,7 @@ foreach mode hg lp
   meas tran vce_qr2_peak max ce_qr2 from=5n to=10n
   meas tran vce_qr3_peak max ce_qr3 from=5n to=10n
   meas tran vcb_q4_low   min cb_q4 from=5n to=10n
-  meas tran vds_sink_low min v(xdut.xcore.xbuf.e4) from=5n to=10n
+  meas tran vds_sink_low min v(xdut.xcore.e4) from=5n to=10n
 
   * record
   echo "vcb_q1_$mode = $&vcb_q1"

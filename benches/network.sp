@@ -45,12 +45,12 @@ RS4    pout   0      50
 
 .control
 set num_threads=1
-save v(xconv.xcore.xg2.b) v(xcore.xg2.b)
+save v(xconv.xcore.b2) v(xcore.b2)
 ac lin 81 2g 10g
-let proto_error = abs(db(v(xconv.xcore.xg2.b)) - db(v(xcore.xg2.b)))
+let proto_error = abs(db(v(xconv.xcore.b2)) - db(v(xcore.b2)))
 meas ac proto_error_db max proto_error
-let gain_conv_6g = db(2*v(xconv.xcore.xg2.b)[40])
-let gain_proto_6g = db(2*v(xcore.xg2.b)[40])
+let gain_conv_6g = db(2*v(xconv.xcore.b2)[40])
+let gain_proto_6g = db(2*v(xcore.b2)[40])
 echo "gain_conv_6g_db = $&gain_conv_6g"
 echo "gain_proto_6g_db = $&gain_proto_6g"
 .endc

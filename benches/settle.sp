@@ -28,8 +28,8 @@ RS2    rfout  0      50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lp) v(xdut.xcore.xg2.e) v(xdut.xcore.xg3.e)
+save v(lp) v(xdut.xcore.e2) v(xdut.xcore.e3)
 tran 0.2n 1300n 0 0.5n
-wrdata settle.txt v(lp) v(xdut.xcore.xg2.e) v(xdut.xcore.xg3.e)
+wrdata settle.txt v(lp) v(xdut.xcore.e2) v(xdut.xcore.e3)
 .endc
 .end

@@ -2,7 +2,7 @@
 * lna_bias.spice : HBT mirror references and mode switches
 * ==============================================================================
 
-.subckt lna_bias iref lp vr1 vr2 vr3 vn vcc vss
+.subckt lna_bias iref lp vr1 vr2 vr3 vn vcc vss bq1 eq1 bq2 eq2 bq3 eq3
 
 * PMOS splitter, 20 uA a 20 um finger
 XMD    iref iref vcc  vcc  sg13_hv_pmos w=100u l=1u ng=5
@@ -39,8 +39,15 @@ XRE2   eq2  vss  vss  rppd w=1u l=2.051u          ; 600 ohm of rppd, so Q2's emi
 XCR2   vr2  vss  cap_cmim w=36.5u l=36.5u
 XQR3   vr3  bq3  eq3  vss  npn13G2 Nx=1
 XRN3   vr3  bq3  vss  rppd w=0.5u l=194u
-XRE3   eq3  vss  vss  rppd w=1u l=1.5u            ; 455 ohm, less drop than QR2 for Q3's collector headroom
+XRE3   eq3  vss  vss  rppd w=2u l=1.165u          ; 186 ohm, with XRV3A and XRV3B sets Q3's emitter drop
 XCR3   vr3  vss  cap_cmim w=36.5u l=36.5u
+
+* supply-tracking share of QR3's current
+* About 40 % of QR3's current comes from the supply through these resistors,
+* so Q3's emitter drop grows at the high supply, where its collector has room
+* for the larger swing of the fast corners, and shrinks at the low supply.
+XRV3A  vcc  vr3  vss  rppd w=1u l=7.47u           ; 2 kohm, both modes
+XRV3B  vcc  s3   vss  rppd w=1u l=7.47u           ; 2 kohm, through XS3, so off in low-power mode
 
 * sink reference
 XMN    rn   rn   vss  vss  sg13_lv_nmos w=5u l=0.5u ng=1

@@ -2,7 +2,7 @@
 * lna_buffer.spice : emitter-follower output buffer
 * ==============================================================================
 
-.subckt lna_buffer nin out vn vcc vss
+.subckt lna_buffer nin out vn vcc vss b4 e4
 
 * input coupling and base stopper
 XCC    nin  bi   cap_cmim w=36.5u l=36.5u         ; 2 pF
@@ -22,10 +22,5 @@ XMS    e4   vn   vss  vss  sg13_lv_nmos w=400u l=0.5u ng=40
 
 * output coupling
 XCO    e4   out  cap_cmim w=57.7u l=57.7u         ; 5 pF
-
-* wire loads, estimated
-CW1    b4   vss  5f
-CW2    e4   vss  10f
-CW3    bi   vss  5f
 
 .ends lna_buffer

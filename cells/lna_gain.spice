@@ -2,7 +2,7 @@
 * lna_gain.spice : degenerated common-emitter gain stage
 * ==============================================================================
 
-.subckt lna_gain nin c x vr vcc vss lp
+.subckt lna_gain nin c x vr vcc vss lp b e
 + nx=10 re_l=10.2u r3_l=14.5u rlp_l=1.03u
 
 * input coupling
@@ -21,10 +21,5 @@ XCD    d    vss  cap_cmim w=57u l=57u
 XRLP   d    vcc  vss  rppd w=4u l={rlp_l}         ; carries the halved current in low-power mode
 XMB    d    lp   vcc  vcc  sg13_hv_pmos w=2000u l=0.45u ng=100
 + as=392p ad=380p ps=2120u pd=2038u             ; bridge, on in high-gain mode
-
-* wire loads, estimated
-CW1    b    vss  6f
-CW2    c    vss  8f
-CW3    e    vss  4f
 
 .ends lna_gain

@@ -2,7 +2,7 @@
 * lna_input.spice : common-base input stage with its load
 * ==============================================================================
 
-.subckt lna_input rfin in c1 x1 vr1 vcc vss
+.subckt lna_input rfin in c1 x1 vr1 vcc vss b1
 
 * input coupling
 XCIN1  rfin in   cap_cmim w=57u l=57u             ; 2 x 4.9 pF, Q1's bias must not depend on the source's DC path
@@ -21,10 +21,5 @@ XCB2   b1   vss  cap_cmim w=57u l=57u
 XR3A   x1   d1   vss  rsil w=1u l=41.56u          ; 300 ohm, R1||R2 of the first prototype
 XRD1   d1   vcc  vss  rppd w=10u l=1.3u           ; 41 ohm, keeps Q1's Vce below 1.5 V at the high supply
 XCD1   d1   vss  cap_cmim w=57u l=57u
-
-* wire loads, estimated
-CW1    in   vss  10f
-CW2    c1   vss  8f
-CW3    b1   vss  5f
 
 .ends lna_input

@@ -134,3 +134,14 @@ that window at fast_hot, and the error read 2.7 % where the waveform showed
 0.01 %. The window now ends 1 ns before the pin leaves the last 10 % of its
 high level, and a test with an RC-shaped pin edge holds the measurement to
 its known answer.
+
+1.13 Inner probes on the extracted core
+---------------------------------------
+
+The first run on the extracted core lost the headroom, settle and network
+figures with "no such vector", because the extraction is flat and names a
+leaf's inner net by joining the path with underscores (``xg2_e``), while the
+benches probed ``xdut.xcore.xg2.e``. The bases and emitters that the benches
+read (and the references' base and emitter nodes) are now ports of their
+leaves and nets of alfspan_core itself (``b2``, ``e2`` and so on), so one
+name serves the schematic and the extraction.

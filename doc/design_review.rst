@@ -8,9 +8,10 @@ alfspan design review
 The plan of alfspan was reviewed before design work by reviewers who had only
 the requirements and the plan. Each finding below gives the failing case, its
 severity, the fix (or the reason there is none yet) and the test or run that
-covers it. Figures quoted here are from the schematic (estimated wire loads,
-lumped coils), from ``signoff run signoff/alfspan.toml`` unless another run is
-named. No layout has been extracted yet.
+covers it. Figures in sections 2 and 3 are from the first build's schematic
+(estimated wire loads, lumped coils), from ``signoff run
+signoff/alfspan.toml`` at that build. Sections 4 to 7 name their own runs,
+and whether a figure comes from the schematic or the extracted core.
 
 2. Findings on the plan
 =======================
@@ -100,7 +101,9 @@ The first review worked seven cases through the plan by hand.
        cannot be single devices.
      - minor
      - Large capacitors are arrays of 4.9 pF units.
-     - DRC of the drawn core, once it exists.
+     - DRC of the drawn core in ``signoff/alfspan_core.toml``. Every
+       cap_cmim is a unit of at most 57.7 um square, and DRC reports no
+       violation.
 
 3. Findings from the second review
 ==================================
@@ -125,8 +128,9 @@ A second reading of the plan found two more cases. Both held for the plan.
      - Once alfspan_core is drawn it becomes the listed cell with its
        layout, so every binding bench simulates its extraction at every
        corner, and each figure must read extracted.
-     - Not built yet. The core is not drawn, and the item stands in
-       ``signoff/pending``.
+     - ``signoff/alfspan.toml`` lists alfspan_core with its layout, so
+       every bench simulates the extraction at every corner and the run's
+       table reads "met" rather than "met on the schematic" (section 7).
    * - S2
      - QR1 copied L_IN in parallel with the 50 ohm source, a DC path that
        the requirements do not promise. Behind a blocking capacitor Q1
