@@ -47,15 +47,16 @@ signoff: setup layout
 
 test: unit signoff
 
-# Every bench once at the six crossings, outside CI
+# Every bench once at the six crossings on the extracted core, outside CI
 CROSSINGS := fast_hot_low slow_cold_high slowhbt_fastrc_cold slowhbt_fastrc_hot fasthbt_slowrc_cold fasthbt_slowrc_hot
+JOBS      ?= 6
 
-crossings: setup
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-			--out build/crossings/$$bench-$$corner | grep "^row" || exit 1; \
-	done; done | tee build/crossings/rows.txt
+crossings: setup layout
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do echo $$bench $$corner; done; done | \
+		xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+			--out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || exit 255'
+	@cat build/crossings/*.log | grep "^row" | tee build/crossings/rows.txt
 
 # Curves for the datasheet, from the last whole signoff run
 plots: setup

@@ -37,9 +37,9 @@ XQR2   vr2  bq2  eq2  vss  npn13G2 Nx=1
 XRN2   vr2  bq2  vss  rppd w=0.5u l=194u          ; 100 kohm, 10 x the base feed
 XRE2   eq2  vss  vss  rppd w=1u l=2.051u          ; 600 ohm of rppd, so Q2's emitter drop ignores rsil's spread
 XCR2   vr2  vss  cap_cmim w=36.5u l=36.5u
-XQR3   vr3  bq3  eq3  vss  npn13G2 Nx=1
+XQR3   vr3  bq3  eq3  vss  npn13G2 Nx=2          ; Q3's current density, so no Vbe offset stays in the low-power drop
 XRN3   vr3  bq3  vss  rppd w=0.5u l=194u
-XRE3   eq3  vss  vss  rppd w=2u l=1.165u          ; 186 ohm, with XRV3A and XRV3B sets Q3's emitter drop
+XRE3   eq3  vss  vss  rppd w=2u l=1u              ; 164 ohm, with XRV3A and XRV3B sets Q3's emitter drop
 XCR3   vr3  vss  cap_cmim w=36.5u l=36.5u
 
 * supply-tracking share of QR3's current
@@ -47,7 +47,8 @@ XCR3   vr3  vss  cap_cmim w=36.5u l=36.5u
 * so Q3's emitter drop grows at the high supply, where its collector has room
 * for the larger swing of the fast corners, and shrinks at the low supply.
 XRV3A  vcc  vr3  vss  rppd w=1u l=7.47u           ; 2 kohm, both modes
-XRV3B  vcc  s3   vss  rppd w=1u l=7.47u           ; 2 kohm, through XS3, so off in low-power mode
+XRV3B  vcc  s3   vss  rppd w=1u l=3.5u            ; 970 ohm, through XS3, so off in low-power mode; smaller than XRV3A
+*                                                   because XRV3A carries more once vr3 falls in low-power mode
 
 * sink reference
 XMN    rn   rn   vss  vss  sg13_lv_nmos w=5u l=0.5u ng=1

@@ -75,12 +75,12 @@ SIZES = {
     "XBIAS.XRN2":  ("rppd",   dict(w=0.5,    l=194.0)),
     "XBIAS.XRE2":  ("rppd",   dict(w=1.0,    l=2.051)),
     "XBIAS.XCR2":  ("cmim",   dict(w=36.5,   l=36.5)),
-    "XBIAS.XQR3":  ("npn",    dict(nx=1)),
+    "XBIAS.XQR3":  ("npn",    dict(nx=2)),
     "XBIAS.XRN3":  ("rppd",   dict(w=0.5,    l=194.0)),
-    "XBIAS.XRE3":  ("rppd",   dict(w=2.0,    l=1.165)),
+    "XBIAS.XRE3":  ("rppd",   dict(w=2.0,    l=1.0)),
     "XBIAS.XCR3":  ("cmim",   dict(w=36.5,   l=36.5)),
     "XBIAS.XRV3A": ("rppd",   dict(w=1.0,    l=7.47)),
-    "XBIAS.XRV3B": ("rppd",   dict(w=1.0,    l=7.47)),
+    "XBIAS.XRV3B": ("rppd",   dict(w=1.0,    l=3.5)),
     "XBIAS.XMN":   ("nmos",   dict(w=5.0,    l=0.5,  ng=1)),
     "XBIAS.XRN":   ("rppd",   dict(w=1.0,    l=38.4)),
     "XBIAS.XCN":   ("cmim",   dict(w=36.5,   l=36.5)),
@@ -462,8 +462,9 @@ def gain_stage(d, stage, reference, base_feed, emitter_feed, x0):
     # mirror reference beside the HBT
     r = npn(d, reference, x0 + 42.0, ROW_Q)
     length = SIZES[emitter_feed][1]["l"]
-    feed = resistor(d, emitter_feed, x0 + 46.5, ROW_Q - length - 0.28)
-    d.box("Metal2", r["e"].left, r["e"].bottom, x0 + 47.5, r["e"].top)
+    feed_x = r.outline.right + 1.15
+    feed = resistor(d, emitter_feed, feed_x, ROW_Q - length - 0.28)
+    d.box("Metal2", r["e"].left, r["e"].bottom, feed_x + 1.0, r["e"].top)
     head_pad(d, feed["b"])
     foot = feed["a"]
     d.box("Metal1", foot.left, ground.bottom, foot.right, foot.top)
