@@ -29,7 +29,7 @@ $(VENV)/.installed: requirements.txt
 # amplifier at typical
 # ------------------------------------------------------------------------------
 
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -E "^(row|$$bench )" || exit 1; \
 	done

@@ -109,8 +109,9 @@ bridges are 2000 um wide, R3 of the second network is cut to 47 ohm and that
 of the third raised to 68 ohm (T2 and T3 prototypes with R1 = R2 = 95 and
 137 ohm), so that Q3 needs less input swing, and the references are set
 apart, 600 ohm for Q2, whose clipping sets the compression figure, and
-455 ohm for Q3. Every gain device keeps 14 mV or more at 1.425 V and the
-compression is 0.92 dB at fast_cold.
+455 ohm for Q3. On the schematic with estimated loads every gain device
+kept 14 mV or more at 1.425 V and the compression was 0.92 dB at
+fast_cold. The extraction took that margin away (1.14).
 
 1.11 Headroom bench folded negative values
 ------------------------------------------
@@ -145,3 +146,31 @@ benches probed ``xdut.xcore.xg2.e``. The bases and emitters that the benches
 read (and the references' base and emitter nodes) are now ports of their
 leaves and nets of alfspan_core itself (``b2``, ``e2`` and so on), so one
 name serves the schematic and the extraction.
+
+1.14 Compression on the extracted core
+--------------------------------------
+
+The first signoff run on the extraction missed the compression row at
+fast_cold with 1.05 dB (0.92 dB on the schematic with estimates). A probe of
+the node gains showed Q3 clipping: its emitter swung 180 mV against a DC
+drop of 154 mV. A larger drop for Q3 alone cost the same amount of cold
+headroom at 1.425 V, where its Vcb was 27 mV. Because the swing is largest
+at the high supply, QR3 now takes about 40 % of its current from the supply
+through two rppd resistors, one switched with the LP half. On an edited copy
+of the extracted netlist, 2 kohm in each branch with a 186 ohm emitter
+resistor gave 0.90 dB at fast_cold with 25 mV of Vcb at slow_cold, where a
+fixed reference giving the same Vcb reached 1.01 dB.
+
+That first version left Q3 at 0.59 to 0.61 of its high-gain current in
+low-power mode instead of one half, for two reasons: the resistor in the
+unswitched branch carries more once vr3 falls, and QR3 at Nx=1 ran at twice
+Q3's current density, so a Vbe offset of about 19 mV sat in both modes'
+emitter drop. Its LP resistor, sized for exactly half, also pulled the
+collector 48 mV below the base at slow_cold. QR3 is now Nx=2, the switched
+branch is 970 ohm against 2 kohm, the emitter resistor is 164 ohm and Q3's
+LP resistor is cut from 103 to 60 ohm. The edited netlist gave a current
+ratio of 0.48 to 0.51 at tt and fast_cold, 0.90 dB of compression at
+fast_cold, and Q3's Vcb at 36 mV at slow_cold and 10 mV at slow_hot. The
+signoff run on the redrawn core gives the same figures, and a ratio of 0.48
+to 0.57 over all its corners, the highest at slow_hot, where the supply
+branch carries the most.

@@ -150,9 +150,10 @@ A second reading of the plan found two more cases. Both held for the plan.
 
 The first build (schematic, estimated wire loads) was simulated at every
 corner and at six crossings, and six faults were found. The figures in the
-last column are from the schematic with the estimated loads of D5, made by
-``signoff run signoff/alfspan.toml`` and ``make crossings``. The extracted
-figures are in section 7.
+last column are from the extracted core, made by ``signoff run
+signoff/alfspan.toml`` and ``make crossings`` on the layout that
+``layout/alfspan_core.py`` draws. Section 7 sets them beside the schematic
+with estimated loads.
 
 .. list-table::
    :header-rows: 1
@@ -169,13 +170,13 @@ figures are in section 7.
        current fixed while rsil fell to 0.735 of its value, so Q2 and Q3
        cut off on the negative peaks.
      - serious
-     - QR2 and QR3 have rppd emitter resistors of 600 and 455 ohm, so each
-       stage's emitter drop follows a stable rppd drop. The two values
-       differ because Q2 sets the compression and Q3 the cold headroom
-       (design notes 1.10).
+     - QR2 and QR3 have rppd emitter resistors, so each stage's emitter
+       drop follows a stable rppd drop. QR3 takes about 40 % of its current
+       from the supply through two rppd resistors, so Q3's drop grows at the
+       high supply and shrinks at the low one (design notes 1.10 and 1.14).
      - The compression row at every corner, the two slow-HBT crossings
-       among them: 0.92 dB at fast_cold, 0.72 dB at the cold crossing,
-       0.51 dB at typical.
+       among them: 0.90 dB at fast_cold, 0.73 dB at the cold crossing,
+       0.53 dB at typical.
    * - D2
      - High-gain S21 peaked at 25.9 dB at 18.1 GHz at typical, 10 dB over
        the band, because T1 resonates in series with Q1's collector and
@@ -185,9 +186,10 @@ figures are in section 7.
        prototype copy contains the same core, so the damper stands in both
        networks that it compares.
      - The sparam bench prints the S21 peak from 0.1 to 30 GHz, its
-       frequency and its height over the in-band maximum in each mode. No
-       point above 10 GHz lies more than 2.4 dB over the in-band maximum at
-       any corner (low-power mode, fast_cold, 14 GHz). The aim was 3 dB.
+       frequency and its height over the in-band maximum in each mode. The
+       highest point above 10 GHz is 2.36 dB over the in-band maximum in
+       high-gain mode and 3.10 dB in low-power mode, both at 15.4 GHz at
+       fast_cold. The low-power figure misses the 3 dB aim by 0.1 dB.
    * - D3
      - Noise figure of 6.24 dB at fast_hot and 6.90 dB with slow HBTs and
        fast passives at 85 C.
@@ -195,10 +197,10 @@ figures are in section 7.
      - R3a from 250 to 300 ohm with R_D1 cut to 41 ohm, Q2 at Nx=8, Q4's
        base stopper from 100 to 30 ohm. The 400 ohm R3a of the review's
        trial broke the prototype match (design notes 1.9).
-     - The noise row at every corner: 6.35 dB at the hot crossing, 6.07 dB
-       at slow_hot, 4.90 dB at typical, which meets the 5 dB stretch row.
-       The aim of 6 dB at every corner was missed by 0.35 dB at the hot
-       crossing and by 0.07 dB at slow_hot.
+     - The noise row at every corner: 6.36 dB at the hot crossing, 6.13 dB
+       at slow_hot, 4.92 dB at typical, which meets the 5 dB stretch row.
+       The aim of 6 dB at every corner is missed by 0.36 dB at the hot
+       crossing and by 0.13 dB at slow_hot.
    * - D4
      - Q4's base drop followed its current gain, so the sink fell into
        triode at slow_hot (0.10 V with the tone).
@@ -215,9 +217,8 @@ figures are in section 7.
        (16 fF) and RFOUT (32 fF), and T1 retuned against them from a
        prototype of LS0 = 5 nH, LD1 = LD2 = 16 nH, R1 = 700 and
        R2 = 525 ohm. The estimates left the cells once the core was drawn.
-     - S21 of 12.54 dB at slow_hot and 12.41 dB at the hot crossing with
-       the estimates, against the aim of 12 dB. The extracted figures are
-       in section 7.
+     - Section 7: 12.63 dB at slow_hot with the estimates, 12.17 dB on the
+       extraction, against the aim of 12 dB.
    * - D6
      - Two of the crossings missed rows (D1 and D3).
      - minor
@@ -229,10 +230,10 @@ figures are in section 7.
 5. Crossings
 ============
 
-Every bench was run once on the schematic with the estimated loads at the
-six crossings by ``make crossings`` (MOS process with the HBTs, 1.5 V where
-the crossing names no supply). No binding row missed. The table gives the
-worst figure of each row.
+Every bench was run once on the extracted core at the six crossings by
+``make crossings`` (MOS process with the HBTs, 1.5 V where the crossing
+names no supply). No binding row missed. The table gives the worst figure
+of each row.
 
 .. list-table::
    :header-rows: 1
@@ -249,76 +250,76 @@ worst figure of each row.
      - Proto (dB)
      - K min
    * - fast, 85 C, 1.425 V
-     - 14.61
-     - 11.94
-     - -13.35
-     - 5.70
-     - 0.51
-     - 0.01
-     - 1.431
-     - 0.43
-     - 98
-   * - slow, -20 C, 1.575 V
-     - 16.02
-     - 14.13
-     - -11.14
-     - 4.35
-     - 0.49
-     - 0.04
-     - 1.431
-     - 0.40
-     - 96
-   * - slow HBTs, fast passives, -20 C
-     - 14.65
-     - 12.45
-     - -11.83
-     - 4.90
-     - 0.72
+     - 14.52
+     - 12.14
+     - -13.07
+     - 5.72
+     - 0.52
      - 0.00
-     - 1.500
+     - 1.435
+     - 0.41
+     - 44
+   * - slow, -20 C, 1.575 V
+     - 15.93
+     - 14.25
+     - -11.08
+     - 4.37
+     - 0.51
+     - 0.04
+     - 1.438
+     - 0.39
+     - 44
+   * - slow HBTs, fast passives, -20 C
+     - 14.49
+     - 12.44
+     - -11.72
+     - 4.93
+     - 0.73
+     - 0.00
+     - 1.505
      - 0.37
-     - 83
+     - 38
    * - slow HBTs, fast passives, 85 C
-     - 12.41
-     - 9.79
-     - -13.30
-     - 6.35
+     - 12.39
+     - 10.28
+     - -13.05
+     - 6.36
      - 0.42
      - 0.00
-     - 1.418
-     - 0.39
-     - 142
-   * - fast HBTs, slow passives, -20 C
-     - 18.24
-     - 16.32
-     - -10.41
-     - 3.77
-     - 0.63
-     - 0.38
-     - 1.444
-     - 0.44
-     - 54
-   * - fast HBTs, slow passives, 85 C
-     - 14.91
-     - 12.80
-     - -13.27
-     - 5.14
+     - 1.421
      - 0.37
-     - 0.20
-     - 1.374
-     - 0.45
-     - 80
+     - 66
+   * - fast HBTs, slow passives, -20 C
+     - 18.06
+     - 16.21
+     - -10.38
+     - 3.79
+     - 0.72
+     - 0.39
+     - 1.453
+     - 0.43
+     - 25
+   * - fast HBTs, slow passives, 85 C
+     - 14.62
+     - 12.66
+     - -13.06
+     - 5.16
+     - 0.40
+     - 0.19
+     - 1.376
+     - 0.42
+     - 38
 
 The lowest DC Vcb at 1.425 V is that of a diode-connected reference
-(0.8 to 4 mV) at every crossing. The gain devices keep 14 mV or more, the
-least being Q2 with fast HBTs and slow passives at -20 C.
+(0.6 to 4 mV) at every crossing and corner.
 
 6. Records
 ==========
 
 The stopper sweep of R5 was run on the schematic with the estimated loads
-at fast_cold. K does not depend on the stopper in this range, and its
-minimum sits near 1.3 GHz, far below Q4's resonance.
+at fast_cold, before the core was drawn. K does not depend on the stopper
+in this range, and its minimum sits near 1.3 GHz, far below Q4's resonance.
+On the extraction K falls to 22 at fast_cold, still at 1.3 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -345,38 +346,143 @@ minimum sits near 1.3 GHz, far below Q4's resonance.
      - 48.7
      - 1.3 GHz
 
-For D4 the headroom bench gives, at 1.425 V in high-gain mode with the
--22 dBm tone, the sink's lowest Vds and Q4's lowest instantaneous Vcb
-below. The DC Vcb of Q4 is 120 to 202 mV.
+For D4 the headroom bench gives, on the extraction at 1.425 V in high-gain
+mode with the -22 dBm tone, the figures below. Q4's DC Vcb is 120 to
+202 mV, and the gain devices' lowest DC Vcb is that of Q3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Corner
      - Sink Vds, lowest (V)
      - Q4 Vcb, lowest (V)
+     - Q3 DC Vcb (V)
    * - tt
-     - 0.218
-     - -0.044
+     - 0.219
+     - -0.049
+     - 0.051
    * - slow_cold
-     - 0.154
-     - -0.036
+     - 0.156
+     - -0.039
+     - 0.036
    * - slow_hot
-     - 0.242
+     - 0.244
      - 0.050
+     - 0.010
    * - fast_cold
-     - 0.175
-     - -0.118
+     - 0.178
+     - -0.122
+     - 0.088
    * - fast_hot
      - 0.304
-     - -0.047
-   * - fast HBTs, slow passives, -20 C
-     - 0.145
-     - -0.106
+     - -0.056
+     - 0.078
+   * - slow HBTs, fast passives, -20 C
+     - 0.192
+     - -0.058
+     - 0.073
+   * - slow HBTs, fast passives, 85 C
+     - 0.280
+     - 0.023
+     - 0.057
 
-At slow_hot, the case of D4, the sink now keeps 0.242 V. At the cold
-corners Q4's higher Vbe pulls its emitter down, so the sink dips to
-0.15 V on the tone's negative peaks, and Q4's collector-base junction
-sees up to 0.12 V of forward bias for part of each cycle. The compression
-row covers the effect on the signal.
+At slow_hot, the case of D4, the sink keeps 0.244 V. At the cold corners
+Q4's higher Vbe pulls its emitter down, so the sink dips to 0.16 V on the
+tone's negative peaks, and Q4's collector-base junction sees up to 0.12 V
+of forward bias for part of each cycle. The compression row covers the
+effect on the signal. Q3 keeps only 10 mV of DC Vcb at slow_hot, which the
+vcb_low_supply row holds at every run.
+
+7. Estimates against the extraction
+===================================
+
+The drawn core measures 374 by 282 um (105,468 um2), and pex gives
+2,708 fF of wiring capacitance (``alfspan_core.wiring_fF`` of ``signoff
+run signoff/alfspan_core.toml``). DRC reports no violation and LVS matches
+67 devices and 16 ports. The table sets the final design's schematic with
+the estimated loads of D5 (a scratch copy with the estimates put back,
+each bench run by ``signoff sim --schematic``) beside the extracted core of
+``signoff run signoff/alfspan.toml``, at typical and at the worst corner of
+the extracted run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - tt, estimates
+     - tt, extracted
+     - Worst corner
+     - Worst, estimates
+     - Worst, extracted
+   * - S21, high-gain (dB)
+     - 15.67
+     - 15.42
+     - slow_hot
+     - 12.63
+     - 12.17
+   * - S21, low-power (dB)
+     - 13.60
+     - 13.42
+     - slow HBTs, 85 C
+     - 10.55
+     - 10.28
+   * - S11 (dB)
+     - -12.55
+     - -12.43
+     - fast_cold
+     - -11.14
+     - -11.06
+   * - Noise figure (dB)
+     - 4.89
+     - 4.92
+     - slow HBTs, 85 C
+     - 6.32
+     - 6.36
+   * - Compression (dB)
+     - 0.49
+     - 0.53
+     - fast_cold
+     - 0.79
+     - 0.90
+   * - Settling error (%)
+     - 0.008
+     - 0.006
+     - slow_cold
+     - 0.032
+     - 0.049
+   * - DC power (mW)
+     - 32.24
+     - 32.26
+     - tt
+     - 32.24
+     - 32.26
+   * - Prototype error (dB)
+     - 0.42
+     - 0.40
+     - fast_hot
+     - 0.44
+     - 0.42
+   * - Vce, highest (V)
+     - 1.431
+     - 1.438
+     - fast_cold
+     - 1.519
+     - 1.527
+   * - Rollett K, lowest
+     - 89
+     - 42
+     - fast_cold
+     - 57
+     - 22
+   * - Tone gain (dB)
+     - 16.44
+     - 16.45
+     - slow_hot
+     - 13.49
+     - 13.41
+
+The estimates were close for gain, match and noise, within 0.5 dB. They
+missed the feedback that the drawn wiring adds between output and input,
+which halves K, and about 0.1 dB of compression at fast_cold.

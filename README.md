@@ -30,38 +30,55 @@ gain stages.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/alfspan.toml` on the
-schematic at the typical corner (tt, 1.5 V, 27 C), with estimated wire loads
-and the coils as lumped inductors with a Q of 10 at 6 GHz. No layout has been
-extracted yet.
+The figures below come from `signoff run signoff/alfspan.toml`, which
+simulates the extracted layout of the core (capacitance only) with the coils
+as lumped inductors with a Q of 10 at 6 GHz. Typical is tt, 1.5 V, 27 C. The
+worst corner is taken over the five corners of the specification and the two
+crossings kept as corners (slow HBTs with fast passives at -20 and 85 C,
+1.5 V). The mismatch rows run 20 fixed-seed samples at typical.
 
-| Figure | Limit | Typical | Unit |
-|---|---|---|---|
-| S21, lowest from 2 to 10 GHz, high-gain | at least 11 | 15.82 | dB |
-| S21, lowest from 2 to 10 GHz, low-power | at least 5 | 12.63 | dB |
-| S11, highest from 2 to 10 GHz, both modes | at most -8 | -14.22 | dB |
-| Noise figure, highest from 2 to 10 GHz | at most 6.5 | 5.40 | dB |
-| Gain with a -22 dBm tone at 6 GHz | at least 11 | 15.88 | dB |
-| Tone gain against small-signal gain | at most 1 | 0.68 | dB |
-| Collector-current error 200 ns after an LP edge | at most 3 | 0.14 | % |
-| DC power, high-gain | at most 35 | 28.16 | mW |
-| First network against its prototype | at most 0.5 | 0.30 | dB |
-| Rollett K, lowest from 0.1 to 30 GHz | at least 1 | 137 | |
-| Rollett delta, highest from 0.1 to 30 GHz | at most 1 | 0.92 | |
-| Q1 current with RFIN blocked at DC (own row) | 0.72 to 0.88 | 0.797 | mA |
+| Figure | Limit | Typical | Worst | Worst at | Unit |
+|---|---|---|---|---|---|
+| S21, lowest from 2 to 10 GHz, high-gain | at least 11 | 15.42 | 12.17 | slow_hot | dB |
+| S21, lowest from 2 to 10 GHz, low-power | at least 5 | 13.42 | 10.28 | slow HBTs, 85 C | dB |
+| S11, highest from 2 to 10 GHz, both modes | at most -8 | -12.43 | -11.06 | fast_cold | dB |
+| Noise figure, highest from 2 to 10 GHz | at most 6.5 | 4.92 | 6.36 | slow HBTs, 85 C | dB |
+| Gain with a -22 dBm tone at 6 GHz | at least 11 | 16.45 | 13.41 | slow_hot | dB |
+| Tone gain against small-signal gain | at most 1 | 0.53 | 0.90 | fast_cold | dB |
+| Collector-current error 200 ns after an LP edge | at most 3 | 0.006 | 0.049 | slow_cold | % |
+| DC power, high-gain | at most 35 | 32.26 | | typical only | mW |
+| First network against its prototype | at most 0.5 | 0.40 | 0.42 | fast_hot | dB |
+| Lowest DC Vcb at 1.425 V, both modes | at least 0 | 0.002 | 0.001 | fast_cold | V |
+| Highest Vce at 1.575 V with the tone | at most 1.6 | 1.438 | 1.527 | fast_cold | V |
+| Rollett K, lowest from 0.1 to 30 GHz | at least 1 | 41.6 | 22.3 | fast_cold | |
+| Rollett delta, highest from 0.1 to 30 GHz | at most 1 | 0.919 | 0.938 | fast_cold | |
+| S21 high-gain, 20 mismatch samples | at least 11 | | 14.47 | sample 3 | dB |
+| S21 low-power, 20 mismatch samples | at least 5 | | 12.63 | sample 3 | dB |
+| Q1 current with RFIN blocked at DC (own row) | 0.72 to 0.88 | 0.799 | 0.755 | slow HBTs, 85 C | mA |
 
-The settle bench shows a current ratio of 0.505 between the modes. Out of
-band, S21 peaks near 18 GHz at 26 dB in high-gain mode, where K stays well
-above 1 (its lowest value over all corners is 51, at 18.6 GHz at fast_cold).
-The corners and the mismatch samples are in
-`build/signoff/alfspan/spec/table.md` after a run, and `signoff/pending` lists
-every row that is not met yet with its best figure.
+Both stretch rows are met: S11 stays at -11.06 dB or below (at most -10), and
+the noise figure is 4.92 dB at typical (at most 5). The lowest DC Vcb is that
+of a diode-connected reference. Among the gain devices Q3 has the least, 10 mV
+at slow_hot. LP sets Q2 to 0.48 to 0.51 and Q3 to 0.48 to 0.57 of their
+high-gain currents. Above the band, S21 peaks near 15 GHz, at most 2.4 dB over
+the in-band maximum in high-gain mode and 3.1 dB in low-power mode (fast_cold).
 
-The curves below are drawn by `make plots` from the same run.
+The drawn core measures 374 by 282 um and carries 2,708 fF of extracted
+wiring capacitance. `signoff run signoff/alfspan_core.toml` passes DRC, LVS
+and its gain row on the extraction (13.41 dB at slow_hot at the least), and
+ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the
+real-number model is not built yet. `signoff/pending` lists what is open, and
+`doc/design_review.rst` compares these figures with the schematic and gives
+the crossings.
+
+The curves below are drawn by `make plots` from the same run, and the core by
+`make layout-png` from the built GDS.
 
 ![S-parameters at typical](doc/s_parameters.png)
 
 ![Noise figure at typical](doc/noise_figure.png)
+
+![Drawn core](doc/alfspan_core.png)
 
 ## 2. Ports
 
@@ -79,8 +96,10 @@ The amplifier cell `alfspan` has the ports below.
 ## 3. Getting started
 
 A fresh machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with venv, and `signoff`, the project's sign-off command. The
-Makefile installs numpy, scikit-rf, matplotlib and pytest into `.venv`.
+Python 3 with venv, a Python with KLayout's module and the kit's PCells as
+`$PYTHON_EXE` (default `/opt/eda/bin/python3`), and `signoff`, the project's
+sign-off command. The Makefile installs numpy, scikit-rf, matplotlib, klayout
+and pytest into `.venv`.
 
 To set up and run the amplifier at typical, printing its main figures:
 
@@ -88,9 +107,10 @@ To set up and run the amplifier at typical, printing its main figures:
 make typical
 ```
 
-To set up and pass the tests (the measurement tests, then `signoff run
-signoff/alfspan.toml` over every corner, the mismatch samples and the planted
-fault):
+To set up and pass the tests (the measurement and layout-rule tests, the
+drawing of the core with its own LU.b and wide-metal figures, then `signoff
+run` on every configuration in `signoff/`, over every corner, the mismatch
+samples and the planted faults):
 
 ```
 make test
@@ -100,6 +120,9 @@ make test
 is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF
 OPEN.
 
+`make crossings` runs every bench once on the extracted core at the six
+crossings of the corners (about 4 minutes on 8 cores), outside CI.
+
 ## 4. Files
 
 The tree is laid out as follows.
@@ -107,8 +130,9 @@ The tree is laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the core, the top level, the coils and the network prototype |
-| `benches/` | one ngspice deck a bench |
+| `benches/` | one ngspice deck a bench, and the configuration of the crossings |
+| `layout/` | the drawing script of the core, its picture and the own rule measurement |
 | `alfspan/` | measurement code (S-parameters, noise, tone gain, settling) and the network conversion |
-| `tests/` | measurement tests and planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | measurement and rule tests, their drawn cases and the planted faults |
+| `signoff/` | the models and analog configurations, the locked limits and the pending list |
 | `doc/` | design review and design notes |
