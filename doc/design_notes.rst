@@ -174,3 +174,24 @@ fast_cold, and Q3's Vcb at 36 mV at slow_cold and 10 mV at slow_hot. The
 signoff run on the redrawn core gives the same figures, and a ratio of 0.48
 to 0.57 over all its corners, the highest at slow_hot, where the supply
 branch carries the most.
+
+1.15 Wide-metal spacing in the kit's deck
+-----------------------------------------
+
+The drawn test cases of the layout-rule measurement were also run through
+the kit's KLayout deck with its own runner, flat and deep. The deck reported
+none of the Metal1 to Metal5 wide-line spacing faults planted there (0.20 um
+and 0.5 um gaps beside wide lines), and its LU.b check flagged only N+ that
+no grown tie reaches at all, so a point 20.2 um from a tie passed. The
+project's own measurement in ``layout/rules.py`` reports both figures for
+the drawn core on every build, and fails the build where one breaks its
+rule. The kit's deck still runs in signoff as the DRC sign-off.
+
+1.16 One ngspice crash under load
+---------------------------------
+
+One sparam run at the cold slow-HBT crossing ended with ngspice exit code
+-11 after it had written all four result files, while seven simulations ran
+at once. The same run repeated 24 times, four at a time, finished every
+time. No cause was found, and a crash in CI fails the run rather than
+passing it.
