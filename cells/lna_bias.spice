@@ -32,7 +32,7 @@ XQR1   vr1  bq1  eq1  vss  npn13G2 Nx=1
 XRN1   vr1  bq1  vss  rppd w=1u l=77.1u           ; 20 kohm, 10 x Q1's base feed
 XRE1   eq1  vss  vss  rppd w=1u l=1.478u          ; 452 ohm, 10 x the DC resistance of L_IN
 
-* QR2 and QR3, copies of the gain stages at 1/10
+* QR2 and QR3, references of the gain stages
 XQR2   vr2  bq2  eq2  vss  npn13G2 Nx=1
 XRN2   vr2  bq2  vss  rppd w=0.5u l=194u          ; 100 kohm, 10 x the base feed
 XRE2   eq2  vss  vss  rppd w=1u l=2.051u          ; 600 ohm of rppd, so Q2's emitter drop ignores rsil's spread
@@ -43,7 +43,7 @@ XRE3   eq3  vss  vss  rppd w=2u l=1u              ; 164 ohm, with XRV3A and XRV3
 XCR3   vr3  vss  cap_cmim w=36.5u l=36.5u
 
 * supply-tracking share of QR3's current
-* About 40 % of QR3's current comes from the supply through these resistors,
+* More than half of QR3's current comes from the supply through these resistors,
 * so Q3's emitter drop grows at the high supply, where its collector has room
 * for the larger swing of the fast corners, and shrinks at the low supply.
 XRV3A  vcc  vr3  vss  rppd w=1u l=7.47u           ; 2 kohm, both modes

@@ -155,7 +155,7 @@ fast_cold with 1.05 dB (0.92 dB on the schematic with estimates). A probe of
 the node gains showed Q3 clipping: its emitter swung 180 mV against a DC
 drop of 154 mV. A larger drop for Q3 alone cost the same amount of cold
 headroom at 1.425 V, where its Vcb was 27 mV. Because the swing is largest
-at the high supply, QR3 now takes about 40 % of its current from the supply
+at the high supply, QR3 now takes more than half of its current from the supply
 through two rppd resistors, one switched with the LP half. On an edited copy
 of the extracted netlist, 2 kohm in each branch with a 186 ohm emitter
 resistor gave 0.90 dB at fast_cold with 25 mV of Vcb at slow_cold, where a

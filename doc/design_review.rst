@@ -171,8 +171,8 @@ with estimated loads.
        cut off on the negative peaks.
      - serious
      - QR2 and QR3 have rppd emitter resistors, so each stage's emitter
-       drop follows a stable rppd drop. QR3 takes about 40 % of its current
-       from the supply through two rppd resistors, so Q3's drop grows at the
+       drop follows a stable rppd drop. QR3 takes more than half of its
+       current from the supply through two rppd resistors, so Q3's drop grows at the
        high supply and shrinks at the low one (design notes 1.10 and 1.14).
      - The compression row at every corner, the two slow-HBT crossings
        among them: 0.90 dB at fast_cold, 0.73 dB at the cold crossing,
