@@ -9,7 +9,7 @@
 XCC    nin  b    cap_cmim w=36.5u l=36.5u         ; 2 pF, 20 ns with the base feed
 
 * gain device
-XQ     c    b    e    vss  npn13G2 Nx={nx}        ; 4.3 to 4.9 mA high-gain, half in low-power
+XQ     c    b    e    vss  npn13G2 Nx={nx}        ; 4.3 to 4.9 mA high-gain, 0.48 to 0.57 of it in low-power
 XRE    e    vss  vss  rsil w=2u l={re_l}          ; degeneration sets the gain near 1
 
 * base bias
