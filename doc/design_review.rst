@@ -44,7 +44,7 @@ The first review worked seven cases through the plan by hand.
        converted network leaves its prototype.
      - serious
      - L1 from ck to xk and L2 from nk to xk, dots at ck and nk, positive k.
-       ``alfspan.transformer`` also returns the T-equivalent.
+       ``meas.transformer`` also returns the T-equivalent.
      - ``tests/test_transformer.py`` compares the T-equivalent with the star
        form of the pi for LD1 equal to LD2, and flags the series-aiding
        connection. The network bench uses the netlist's own coupling

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from alfspan import noise, sparam  # noqa: E402
+from meas import noise, sparam  # noqa: E402
 
 RUN = "build/signoff/alfspan/spec"
 OUT = "doc"

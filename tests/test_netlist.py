@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from alfspan.transformer import convert, parse_value
+from meas.transformer import convert, parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
 

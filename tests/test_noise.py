@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from alfspan import noise
+from meas import noise
 from common import run_post, write_table
 
 SOURCE_NOISE = 4 * 1.380649e-23 * 290 * 50
@@ -81,7 +81,7 @@ def test_worst_in_band_both_orders(tmp_path, rising):
     excess[(GRID < 2e9) | (GRID > 10e9)] = 5
     write_noise(tmp_path / "noise.txt", noise_columns(GRID, excess))
 
-    result, figures = run_post("alfspan.noise", tmp_path)
+    result, figures = run_post("meas.noise", tmp_path)
     assert result.returncode == 0, result.stderr
     low, high = 10 * np.log10(2), 10 * np.log10(3)
     assert figures["nf_max_db"] == pytest.approx(high, abs=1e-5)
@@ -133,7 +133,7 @@ def test_sources_counted_once():
 def test_shares_of_real_names(tmp_path):
     write_noise(tmp_path / "noise.txt", noise_columns(GRID, np.ones(len(GRID))))
 
-    result, figures = run_post("alfspan.noise", tmp_path)
+    result, figures = run_post("meas.noise", tmp_path)
     assert result.returncode == 0, result.stderr
     for device, shares in DEVICE_SHARES.items():
         for ghz, share in zip((2, 6, 10), shares):
@@ -176,21 +176,21 @@ def test_bad_content_fails(tmp_path, damage, message):
     damage(columns)
     write_noise(tmp_path / "noise.txt", columns)
 
-    result, _ = run_post("alfspan.noise", tmp_path)
+    result, _ = run_post("meas.noise", tmp_path)
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
 
 
 def test_missing_file_fails(tmp_path):
-    result, _ = run_post("alfspan.noise", tmp_path)
+    result, _ = run_post("meas.noise", tmp_path)
     assert result.returncode == 2
     assert f"{tmp_path}/noise.txt: file not found" in result.stderr
 
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("")
-    result, _ = run_post("alfspan.noise", tmp_path)
+    result, _ = run_post("meas.noise", tmp_path)
     assert result.returncode == 2
     assert f"{tmp_path}/noise.txt: no data rows" in result.stderr
 
@@ -202,7 +202,7 @@ def test_garbled_line_fails(tmp_path):
     lines[4] = lines[4].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
 
-    result, _ = run_post("alfspan.noise", tmp_path)
+    result, _ = run_post("meas.noise", tmp_path)
     assert result.returncode == 2
     assert f"{tmp_path}/noise.txt:5: not a number" in result.stderr
     assert result.stdout == ""

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from alfspan import settle
+from meas import settle
 from common import call_main, run_post, write_table
 
 VDD        = 1.2
@@ -117,7 +117,7 @@ def test_zero_final_fails():
 
 def test_command_line(tmp_path):
     write_run(tmp_path)
-    result, figures = run_post("alfspan.settle", tmp_path)
+    result, figures = run_post("meas.settle", tmp_path)
     assert result.returncode == 0, result.stderr
 
     assert list(figures) == ["ic_error_pct", "ic_error_q2_rise_pct", "ic_error_q2_fall_pct",

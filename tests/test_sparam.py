@@ -7,8 +7,8 @@ import pytest
 import skrf
 from skrf.network import s2y
 
-from alfspan import sparam
-from alfspan.wrdata import MeasurementError
+from meas import sparam
+from meas.wrdata import MeasurementError
 from common import run_post, write_table
 
 GRID = np.concatenate([[0.05e9], np.arange(1, 321) * 0.1e9])
@@ -180,7 +180,7 @@ def test_worst_of_modes(tmp_path, hg, lp):
     write_mode(tmp_path, "hg", GRID, admittances[hg](GRID))
     write_mode(tmp_path, "lp", GRID, admittances[lp](GRID))
 
-    result, figures = run_post("alfspan.sparam", tmp_path)
+    result, figures = run_post("meas.sparam", tmp_path)
     assert result.returncode == 0, result.stderr
 
     close = {"rel": 1e-5, "abs": 1e-5}
@@ -258,7 +258,7 @@ def test_bad_input_fails(tmp_path, damage, message):
     write_mode(tmp_path, "lp", GRID, amplifier_admittance(GRID))
     damage(tmp_path)
 
-    result, _ = run_post("alfspan.sparam", tmp_path)
+    result, _ = run_post("meas.sparam", tmp_path)
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""

@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from alfspan import tone
+from meas import tone
 from common import call_main, run_post, write_table
 
 
@@ -92,7 +92,7 @@ def test_double_amplitude_caught():
 
 def test_command_line(tmp_path):
     write_run(tmp_path)
-    result, figures = run_post("alfspan.tone", tmp_path)
+    result, figures = run_post("meas.tone", tmp_path)
     assert result.returncode == 0, result.stderr
 
     assert list(figures) == ["gain_tone_db", "gain_deviation_db", "gain_ss_db", "vout_6g_mv", "hd3_dbc"]

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from alfspan.transformer import convert, parse_value, star, tee
+from meas.transformer import convert, parse_value, star, tee
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NANO = 1e-9
@@ -28,7 +28,7 @@ def deviation(arms, reference):
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "alfspan.transformer", *args],
+    return subprocess.run([sys.executable, "-m", "meas.transformer", *args],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

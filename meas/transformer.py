@@ -11,7 +11,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from alfspan.wrdata import MeasurementError, emit, guarded
+from meas.wrdata import MeasurementError, emit, guarded
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import tempfile
 
 import numpy as np
 
-from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+from meas.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
 
 # ------------------------------------------------------------------------------
 # settings

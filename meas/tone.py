@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from alfspan.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+from meas.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
 
 # ------------------------------------------------------------------------------
 # Constants

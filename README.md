@@ -132,7 +132,7 @@ The tree is laid out as follows.
 | `cells/` | one SPICE subcircuit a block, the core, the top level, the coils and the network prototype |
 | `benches/` | one ngspice deck a bench, and the configuration of the crossings |
 | `layout/` | the drawing script of the core, its picture and the own rule measurement |
-| `alfspan/` | measurement code (S-parameters, noise, tone gain, settling) and the network conversion |
+| `meas/` | measurement code (S-parameters, noise, tone gain, settling) and the network conversion |
 | `tests/` | measurement and rule tests, their drawn cases and the planted faults |
 | `signoff/` | the models and analog configurations, the locked limits and the pending list |
 | `doc/` | design review and design notes |
