@@ -10,7 +10,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES    := sparam noise compress settle power headroom network bias
 LAYOUT     := build/gds/alfspan_core.gds
 
-.PHONY: all setup typical unit signoff test crossings plots layout gds layout-png clean
+.PHONY: all setup typical unit signoff test crossings plots layout gds layout-png model-test clean
 
 all: test
 
@@ -61,6 +61,37 @@ crossings: setup layout
 # Curves for the datasheet, from the last whole signoff run
 plots: setup
 	$(VENV)/bin/python doc/plots.py
+
+# ------------------------------------------------------------------------------
+# real-number model
+# ------------------------------------------------------------------------------
+
+MODEL_BUILD := build/model-test
+MODEL_CASES := tests/cases
+MODEL_TB    := $(MODEL_BUILD)/alfspan_tb.vvp
+MODEL_TONE  := $(MODEL_BUILD)/alfspan_tone.vvp
+
+# The bench must print its pass line, a garbled parameter file must stop the
+# model with a non-zero exit, and the tone driver must write its table
+model-test:
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -Wall -o $(MODEL_TB) model/alfspan.sv model/alfspan_tb.sv
+	iverilog -g2012 -Wall -o $(MODEL_TONE) model/alfspan.sv model/alfspan_tone.sv
+	@vvp -n $(MODEL_TB) +params=$(MODEL_CASES)/model_params.txt > $(MODEL_BUILD)/bench.log 2>&1; \
+		status=$$?; cat $(MODEL_BUILD)/bench.log; \
+		[ $$status -eq 0 ] && grep -qx "model-test: PASS" $(MODEL_BUILD)/bench.log
+	@if vvp -n $(MODEL_TB) +params=$(MODEL_CASES)/model_params_garbled.txt > $(MODEL_BUILD)/garbled.log 2>&1; then \
+		cat $(MODEL_BUILD)/garbled.log; echo "model-test: the garbled parameter file was accepted"; exit 1; \
+	fi; \
+	grep -q "expected key delay_down_ns" $(MODEL_BUILD)/garbled.log || \
+		{ cat $(MODEL_BUILD)/garbled.log; echo "model-test: the garbled parameter file failed for another reason"; exit 1; }; \
+	echo "model-test: the garbled parameter file stops the model"
+	@vvp -n $(MODEL_TONE) +params=$(MODEL_CASES)/model_params.txt +out=$(MODEL_BUILD)/tone.txt \
+		+amp=0.03 +down_ns=5 +up_ns=10 +stop_ns=20 > $(MODEL_BUILD)/tone.log 2>&1 || \
+		{ cat $(MODEL_BUILD)/tone.log; echo "model-test: the tone driver failed"; exit 1; }; \
+	[ "$$(head -n 1 $(MODEL_BUILD)/tone.txt)" = "time_ps rfout lp" ] && grep -q " 1$$" $(MODEL_BUILD)/tone.txt || \
+		{ echo "model-test: the tone driver's table lacks its header or its low-power rows"; exit 1; }; \
+	echo "model-test: the tone driver writes its table"
 
 # ------------------------------------------------------------------------------
 # layout of the core

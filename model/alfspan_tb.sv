@@ -1,0 +1,368 @@
+// ==============================================================================
+// alfspan_tb.sv : self-checking bench of the alfspan model
+// ==============================================================================
+//
+// Runs alfspan_model on the parameter file +params=FILE (default
+// tests/cases/model_params.txt) and checks its noise, 6 GHz gain in both
+// modes, compression, clamp and settling after both lp edges against values
+// worked out from that file:
+//
+//   sample_ps 8.333333333   T, so 6 GHz is 20 samples and w T = pi / 10
+//   gain_hg   0 2 2 0       H_hg = 2 e^-jwT + 2 e^-j2wT, |H_hg| = 4 cos(pi/20)
+//                           = 3.950753, 11.9336 dB
+//   gain_lp   0 1 1 0       |H_lp| = 2 cos(pi/20) = 1.975377, 5.9130 dB,
+//                           in phase with H_hg
+//   noise_hg  1e-10         per-sample rms e_n sqrt(1 / (2 T)) = 2.449490e-5 V;
+//                           at rfout times sqrt(2^2 + 2^2): 6.928203e-5 V
+//   noise_lp  2e-10
+//   cubic_hg  1.2           fundamental of x - k3 x^3 at peak A is
+//   cubic_lp  0.3           A (1 - 0.75 k3 A^2): 0.1 down at A = 1/3 V (hg)
+//                           and 2/3 V (lp); the clamps at 1/sqrt(3 k3) = 0.527
+//                           and 1.054 V are not reached
+//                           DC beyond the clamp: sum(gain) 2 / (3 sqrt(3 k3))
+//                           = 1.405457 V in both modes
+//   delay_down_ns 10, tau_down_ns 20, delay_up_ns 20, tau_up_ns 30
+//                           the amplitude is (1 - m) A_hg + m A_lp, so it
+//                           comes within 3 % of A_final at
+//                           delay + tau ln(|A_hg - A_lp| / (0.03 A_final)):
+//                           10 + 20 ln(100/3) = 80.13 ns after lp rises and
+//                           20 + 30 ln(50/3) = 104.40 ns after it falls
+//
+// The small-signal tone is 30 mV, and the expected values carry its own
+// compression, 1 - 0.75 k3 (30 mV)^2: 0.007 dB in high-gain mode.
+//
+// Amplitudes at 6 GHz come from a lock-in: I/Q correlation of rfout with the
+// tone over a whole number of periods. The settling trace uses a sliding
+// one-period lock-in, whose reading lags by half a period (0.08 ns).
+// The bench prints one line per check, then "model-test: PASS" or
+// "model-test: FAIL"; on failure it ends with $fatal.
+
+`timescale 1ps/1fs
+
+module alfspan_tb;
+
+    // --------------------------------------------------------------------------
+    // Constants
+    // --------------------------------------------------------------------------
+
+    localparam real PI        = 3.14159265358979323846;
+    localparam real PS_PER_NS = 1.0e3;
+    localparam real S_PER_PS  = 1.0e-12;
+    localparam real F_TONE    = 6.0e9;
+    localparam int  PERIODS   = 100;       // lock-in length in tone periods
+    localparam int  MAX_SPP   = 64;        // samples per tone period, at most
+    localparam int  TRACE_MAX = 40000;     // samples of a settling trace
+
+    // Values worked out from the parameter file (see the banner)
+    localparam real T_PS        = 8.333333333;
+    localparam real H_HG        = 3.950753362;     // 4 cos(pi/20)
+    localparam real H_LP        = 1.975376681;     // 2 cos(pi/20)
+    localparam real SUM_G2_HG   = 8.0;             // 2^2 + 2^2
+    localparam real NOISE_HG    = 1.0e-10;
+    localparam real K3_HG       = 1.2;
+    localparam real K3_LP       = 0.3;
+    localparam real DELAY_DOWN  = 10.0;
+    localparam real TAU_DOWN    = 20.0;
+    localparam real DELAY_UP    = 20.0;
+    localparam real TAU_UP      = 30.0;
+    localparam real SETTLE_BAND = 0.03;
+
+    localparam real A_SMALL     = 0.03;            // small-signal tone, V
+    localparam real A_COMP_HG   = 1.0 / 3.0;       // 0.75 k3 A^2 = 0.1
+    localparam real A_COMP_LP   = 2.0 / 3.0;
+    localparam real DC_HG       = 1.0;             // beyond the clamp
+    localparam real DC_LP       = 2.0;
+
+    // Limits
+    localparam real GAIN_LIMIT_DB   = 0.05;
+    localparam real COMP_LIMIT      = 0.01;        // relative
+    localparam real CLAMP_LIMIT     = 1.0e-3;      // relative
+    localparam real NOISE_LIMIT     = 0.05;        // relative
+    localparam real SETTLE_LIMIT_NS = 2.0;
+
+    // --------------------------------------------------------------------------
+    // Model
+    // --------------------------------------------------------------------------
+
+    real  rfin = 0.0;
+    logic lp   = 1'b0;
+    real  rfout;
+
+    alfspan_model #(.PARAMS("tests/cases/model_params.txt")) dut (
+        .rfin  (rfin),
+        .lp    (lp),
+        .rfout (rfout)
+    );
+
+    // --------------------------------------------------------------------------
+    // Stimulus: rfin = dc_level + tone_amp sin(2 pi F_TONE t)
+    // --------------------------------------------------------------------------
+
+    real tone_amp = 0.0;
+    real dc_level = 0.0;
+
+    // Updated half a sample after each model sample, so no update meets one
+    initial begin : stimulus
+        real t_ps;
+        @(dut.sampled);
+        for (longint k = 0; ; k++) begin
+            t_ps = (k + 0.5) * dut.sample_ps;
+            #(t_ps - $realtime);
+            rfin = dc_level + tone_amp * $sin(2.0 * PI * F_TONE * t_ps * S_PER_PS);
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Every output sample is finite
+    // --------------------------------------------------------------------------
+
+    longint samples     = 0;
+    longint bad_samples = 0;
+
+    always @(dut.sampled) begin
+        samples++;
+        if (rfout != rfout || rfout - rfout != 0.0) bad_samples++;
+    end
+
+    // --------------------------------------------------------------------------
+    // Measurements
+    // --------------------------------------------------------------------------
+
+    int  spp;                              // samples per tone period
+    real ring_c [0:MAX_SPP-1];
+    real ring_s [0:MAX_SPP-1];
+    real trace_amp [0:TRACE_MAX-1];
+    real trace_ps  [0:TRACE_MAX-1];
+    int  trace_n;
+
+    task wait_until_ns(input real t_ns);
+        if (t_ns * PS_PER_NS > $realtime) #(t_ns * PS_PER_NS - $realtime);
+    endtask
+
+    // 6 GHz amplitude of rfout over the next `periods` whole tone periods
+    task lock_in(input int periods, output real amp);
+        real sum_c, sum_s, phase;
+        int  n;
+        sum_c = 0.0;
+        sum_s = 0.0;
+        n     = periods * spp;
+        repeat (n) begin
+            @(dut.sampled);
+            phase  = 2.0 * PI * F_TONE * $realtime * S_PER_PS;
+            sum_c += rfout * $cos(phase);
+            sum_s += rfout * $sin(phase);
+        end
+        amp = 2.0 / n * $sqrt(sum_c * sum_c + sum_s * sum_s);
+    endtask
+
+    // Mean of rfout over the next n samples
+    task mean_of(input int n, output real mean);
+        real sum;
+        sum = 0.0;
+        repeat (n) begin
+            @(dut.sampled);
+            sum += rfout;
+        end
+        mean = sum / n;
+    endtask
+
+    // Rms of rfout over the next n samples
+    task rms_of(input int n, output real rms);
+        real sum;
+        sum = 0.0;
+        repeat (n) begin
+            @(dut.sampled);
+            sum += rfout * rfout;
+        end
+        rms = $sqrt(sum / n);
+    endtask
+
+    // Sliding one-period lock-in over the next length_ns, into trace_*
+    task trace_amplitude(input real length_ns);
+        real sum_c, sum_s, phase, c, s;
+        int  n, slot;
+        sum_c   = 0.0;
+        sum_s   = 0.0;
+        trace_n = 0;
+        for (int k = 0; k < spp; k++) begin
+            ring_c[k] = 0.0;
+            ring_s[k] = 0.0;
+        end
+        n = $rtoi(length_ns * PS_PER_NS / dut.sample_ps);
+        if (n - spp + 1 > TRACE_MAX)
+            $fatal(1, "alfspan_tb: a %g ns trace exceeds %0d samples", length_ns, TRACE_MAX);
+        for (int i = 0; i < n; i++) begin
+            @(dut.sampled);
+            phase        = 2.0 * PI * F_TONE * $realtime * S_PER_PS;
+            c            = rfout * $cos(phase);
+            s            = rfout * $sin(phase);
+            slot         = i % spp;
+            sum_c       += c - ring_c[slot];
+            sum_s       += s - ring_s[slot];
+            ring_c[slot] = c;
+            ring_s[slot] = s;
+            if (i >= spp - 1) begin
+                trace_amp[trace_n] = 2.0 / spp * $sqrt(sum_c * sum_c + sum_s * sum_s);
+                trace_ps[trace_n]  = $realtime;
+                trace_n++;
+            end
+        end
+    endtask
+
+    // Time from edge_ps after which every traced amplitude lies within
+    // SETTLE_BAND of final_amp; -1 when the last one does not
+    function real settle_ns(input real edge_ps, input real final_amp);
+        int last_out;
+        last_out = -1;
+        for (int i = 0; i < trace_n; i++)
+            if ((trace_amp[i] > final_amp ? trace_amp[i] - final_amp : final_amp - trace_amp[i])
+                    > SETTLE_BAND * final_amp)
+                last_out = i;
+        if (last_out == trace_n - 1) return -1.0;
+        return (trace_ps[last_out + 1] - edge_ps) / PS_PER_NS;
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Checks
+    // --------------------------------------------------------------------------
+
+    int checks   = 0;
+    int failures = 0;
+
+    task check(input string name, input real measured, input real expected,
+               input real limit, input string unit);
+        bit pass;
+        pass = (measured - expected <= limit) && (expected - measured <= limit);
+        checks++;
+        if (!pass) failures++;
+        $display("%-20s measured %13.6f  expected %13.6f  limit %10.6f %-3s  %s",
+                 name, measured, expected, limit, unit, pass ? "PASS" : "FAIL");
+    endtask
+
+    function real db(input real ratio);
+        return 20.0 * $log10(ratio);
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Run
+    // --------------------------------------------------------------------------
+
+    initial begin : run
+        real   amp_hg, amp_comp_hg, amp_lp, amp_comp_lp, amp_hg_back;
+        real   plus, minus, rms, edge_ps, expected;
+        real   small_hg, small_lp, comp_hg, comp_lp;
+
+        @(dut.sampled);
+        $display("alfspan_tb: parameters from %s", dut.path);
+        spp = $rtoi(1.0 / (F_TONE * dut.sample_ps * S_PER_PS) + 0.5);
+        if (spp < 4 || spp > MAX_SPP
+                || spp * F_TONE * dut.sample_ps * S_PER_PS - 1.0 > 1.0e-6
+                || 1.0 - spp * F_TONE * dut.sample_ps * S_PER_PS > 1.0e-6)
+            $fatal(1, "alfspan_tb: %g ps is not a whole fraction of the 6 GHz period",
+                   dut.sample_ps);
+
+        // Fundamental factors 1 - 0.75 k3 A^2
+        small_hg = 1.0 - 0.75 * K3_HG * A_SMALL * A_SMALL;
+        small_lp = 1.0 - 0.75 * K3_LP * A_SMALL * A_SMALL;
+        comp_hg  = 1.0 - 0.75 * K3_HG * A_COMP_HG * A_COMP_HG;
+        comp_lp  = 1.0 - 0.75 * K3_LP * A_COMP_LP * A_COMP_LP;
+
+        // High-gain mode
+        wait_until_ns(2.0);
+        rms_of(6000, rms);
+        expected = NOISE_HG * $sqrt(1.0 / (2.0 * T_PS * S_PER_PS)) * $sqrt(SUM_G2_HG);
+        check("noise_hg_rms", rms * 1.0e6, expected * 1.0e6, NOISE_LIMIT * expected * 1.0e6, "uV");
+
+        wait_until_ns(52.0);
+        tone_amp = A_SMALL;
+        wait_until_ns(54.0);
+        lock_in(PERIODS, amp_hg);
+        check("gain_hg", db(amp_hg / A_SMALL), db(H_HG * small_hg), GAIN_LIMIT_DB, "dB");
+
+        wait_until_ns(72.0);
+        tone_amp = A_COMP_HG;
+        wait_until_ns(74.0);
+        lock_in(PERIODS, amp_comp_hg);
+        expected = comp_hg / small_hg;
+        check("compression_hg", (amp_comp_hg / A_COMP_HG) / (amp_hg / A_SMALL), expected,
+              COMP_LIMIT * expected, "");
+
+        wait_until_ns(92.0);
+        tone_amp = 0.0;
+        dc_level = DC_HG;
+        wait_until_ns(94.0);
+        mean_of(120, plus);
+        dc_level = -DC_HG;
+        wait_until_ns(98.0);
+        mean_of(120, minus);
+        expected = 4.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_HG));
+        check("clamp_hg_plus",  plus,   expected, CLAMP_LIMIT * expected, "V");
+        check("clamp_hg_minus", minus, -expected, CLAMP_LIMIT * expected, "V");
+
+        // Into low-power mode
+        dc_level = 0.0;
+        tone_amp = A_SMALL;
+        wait_until_ns(104.0);
+        lp      = 1'b1;
+        edge_ps = $realtime;
+        trace_amplitude(200.0);
+        lock_in(PERIODS, amp_lp);
+        check("gain_lp", db(amp_lp / A_SMALL), db(H_LP * small_lp), GAIN_LIMIT_DB, "dB");
+        expected = DELAY_DOWN + TAU_DOWN * $ln((H_HG * small_hg - H_LP * small_lp)
+                                               / (SETTLE_BAND * H_LP * small_lp));
+        check("settle_down", settle_ns(edge_ps, amp_lp), expected, SETTLE_LIMIT_NS, "ns");
+
+        wait_until_ns(322.0);
+        tone_amp = A_COMP_LP;
+        wait_until_ns(324.0);
+        lock_in(PERIODS, amp_comp_lp);
+        expected = comp_lp / small_lp;
+        check("compression_lp", (amp_comp_lp / A_COMP_LP) / (amp_lp / A_SMALL), expected,
+              COMP_LIMIT * expected, "");
+
+        wait_until_ns(342.0);
+        tone_amp = 0.0;
+        dc_level = DC_LP;
+        wait_until_ns(344.0);
+        mean_of(120, plus);
+        dc_level = -DC_LP;
+        wait_until_ns(348.0);
+        mean_of(120, minus);
+        expected = 2.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_LP));
+        check("clamp_lp_plus",  plus,   expected, CLAMP_LIMIT * expected, "V");
+        check("clamp_lp_minus", minus, -expected, CLAMP_LIMIT * expected, "V");
+
+        // Back to high-gain mode
+        dc_level = 0.0;
+        tone_amp = A_SMALL;
+        wait_until_ns(354.0);
+        lp      = 1'b0;
+        edge_ps = $realtime;
+        trace_amplitude(250.0);
+        lock_in(PERIODS, amp_hg_back);
+        check("gain_hg_again", db(amp_hg_back / A_SMALL), db(H_HG * small_hg), GAIN_LIMIT_DB, "dB");
+        expected = DELAY_UP + TAU_UP * $ln((H_HG * small_hg - H_LP * small_lp)
+                                           / (SETTLE_BAND * H_HG * small_hg));
+        check("settle_up", settle_ns(edge_ps, amp_hg_back), expected, SETTLE_LIMIT_NS, "ns");
+
+        // Every sample finite, and one sample per period
+        check("nonfinite_samples", bad_samples, 0.0, 0.0, "");
+        check("samples", samples, $floor($realtime / T_PS) + 1.0, 1.0, "");
+
+        $display("alfspan_tb: %0d checks, %0d failed, %0d samples to %.3f ns",
+                 checks, failures, samples, $realtime / PS_PER_NS);
+        if (failures == 0) begin
+            $display("model-test: PASS");
+            $finish;
+        end
+        $display("model-test: FAIL");
+        $fatal(1, "alfspan_tb: %0d of %0d checks failed", failures, checks);
+    end
+
+    initial begin : watchdog
+        #(2000.0 * PS_PER_NS);
+        $display("model-test: FAIL");
+        $fatal(1, "alfspan_tb: no verdict after 2000 ns");
+    end
+
+endmodule
