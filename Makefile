@@ -83,7 +83,7 @@ model-test:
 	@if vvp -n $(MODEL_TB) +params=$(MODEL_CASES)/model_params_garbled.txt > $(MODEL_BUILD)/garbled.log 2>&1; then \
 		cat $(MODEL_BUILD)/garbled.log; echo "model-test: the garbled parameter file was accepted"; exit 1; \
 	fi; \
-	grep -q "expected key delay_down_ns" $(MODEL_BUILD)/garbled.log || \
+	grep -q "expected key settle_down" $(MODEL_BUILD)/garbled.log || \
 		{ cat $(MODEL_BUILD)/garbled.log; echo "model-test: the garbled parameter file failed for another reason"; exit 1; }; \
 	echo "model-test: the garbled parameter file stops the model"
 	@vvp -n $(MODEL_TONE) +params=$(MODEL_CASES)/model_params.txt +out=$(MODEL_BUILD)/tone.txt \

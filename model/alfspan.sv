@@ -1,53 +1,10 @@
 // ==============================================================================
 // alfspan.sv : real-number model of the alfspan LNA
 // ==============================================================================
-//
-// rfin is the incident-wave voltage at RFIN (the voltage a matched 50 ohm line
-// would carry) and rfout the voltage RFOUT delivers into a matched 50 ohm load,
-// so in a matched system rfout = S21 rfin. lp high selects low-power mode.
-//
-// The model is sampled. Its clock has the period T = sample_ps of the
-// parameter file, and at every sample n = 0, 1, 2 ... (time n T) it samples
-// rfin and lp, updates rfout, then triggers the event `sampled`. A bench may
-// wait on `sampled` and read `sample_ps` once that event has fired. A stimulus
-// is best changed between sample instants, so that no sample races it.
-//
-// At every sample, with m the mode state (0 high-gain, 1 low-power):
-//   1. target follows lp, delayed by delay_down_ns after a rising edge and by
-//      delay_up_ns after a falling one; a newer edge replaces a change still
-//      pending. m <= m + (target - m) (1 - exp(-T / tau)), tau = tau_down_ns
-//      when target is 1 and tau_up_ns when 0. m starts at the value of lp
-//      at time zero, with no settling from power-up.
-//   2. p(m) = (1 - m) p_hg + m p_lp for the noise density and the cubic term.
-//   3. x_n = rfin + e_n(m) sqrt(1 / (2 T)) N(0,1): one-sided density e_n up to
-//      the Nyquist frequency. N(0,1) is $dist_normal(seed, 0, 1000000) / 1e6,
-//      because $dist_normal returns integers.
-//   4. x_c = x_n - k3(m) x_n^3. Where k3 > 0 the curve is held at its peak
-//      beyond |x_n| = 1 / sqrt(3 k3): x_c = sign(x_n) 2 / (3 sqrt(3 k3)).
-//   5. y_hg = sum_k gain_hg[k] x_c[n-k], y_lp likewise;
-//      rfout = (1 - m) y_hg + m y_lp. While m is exactly 0 the sum of y_lp,
-//      which then carries no weight, is skipped, and y_hg while m is exactly 1.
-//
-// The parameter file is PARAMS, or FILE when the plusarg +params=FILE is
-// given; the noise seed is SEED, or N when +seed=N is given. The file holds
-// whitespace-separated records in exactly this order, each a key and its
-// value(s):
-//   sample_ps      T in ps, above 0
-//   taps           count of FIR taps, 1 to 256
-//   gain_hg        taps reals: high-gain FIR taps in V/V, tap 0 first
-//   gain_lp        taps reals: low-power FIR taps in V/V, tap 0 first
-//   noise_hg       input-referred noise density in V/sqrt(Hz), at least 0
-//   noise_lp       the same in low-power mode
-//   cubic_hg       k3 in 1/V^2, input-referred
-//   cubic_lp       the same in low-power mode
-//   delay_down_ns  delay from lp rising to the start of the settling, >= 0
-//   tau_down_ns    time constant of that settling, above 0
-//   delay_up_ns    delay from lp falling to the start of the settling, >= 0
-//   tau_up_ns      time constant of that settling, above 0
-// Every value must be a finite number that parses whole. A missing file, a
-// wrong, missing or extra record, or a value out of range stops the run with
-// $fatal, as do an unknown or high-impedance lp, a NaN or infinite rfin and a
-// NaN or infinite rfout.
+
+// rfin is the incident wave at RFIN (the voltage a matched 50 ohm line would
+// carry) and rfout the voltage into a matched 50 ohm load, so rfout = S21 rfin.
+// The parameter file comes from meas/model.py, one per corner.
 
 `timescale 1ps/1fs
 
@@ -65,6 +22,8 @@ module alfspan_model #(
     // --------------------------------------------------------------------------
 
     localparam int  MAX_TAPS     = 256;
+    localparam int  MAX_TERMS    = 16;
+    localparam real SETTLED      = 1.0e-9;
     localparam int  NORMAL_SCALE = 1000000;
     localparam real PS_PER_NS    = 1.0e3;
     localparam real S_PER_PS     = 1.0e-12;
@@ -81,8 +40,11 @@ module alfspan_model #(
     real   gain_lp [0:MAX_TAPS-1];
     real   noise_hg,      noise_lp;
     real   cubic_hg,      cubic_lp;
-    real   delay_down_ns, tau_down_ns;
-    real   delay_up_ns,   tau_up_ns;
+    int    terms_down,    terms_up;
+    real   tau_down  [0:MAX_TERMS-1];  // ns
+    real   tau_up    [0:MAX_TERMS-1];
+    real   weight_down [0:MAX_TERMS-1];
+    real   weight_up   [0:MAX_TERMS-1];
 
     // --------------------------------------------------------------------------
     // State
@@ -90,12 +52,15 @@ module alfspan_model #(
 
     int    seed;                       // $dist_normal state
     real   noise_scale;                // sqrt(1 / (2 T)), T in s
-    real   alpha_down,    alpha_up;    // 1 - exp(-T / tau)
+    real   decay_down [0:MAX_TERMS-1]; // exp(-T / tau)
+    real   decay_up   [0:MAX_TERMS-1];
     real   m;                          // mode state, 0 high-gain, 1 low-power
+    real   m_edge;                     // m at the last edge
     real   target;                     // value m settles towards
-    bit    pending;                    // a target change is waiting
-    real   pending_target;
-    real   pending_ps;                 // time at which it applies
+    real   term [0:MAX_TERMS-1];       // exp(-t / tau_k) since the last edge
+    bit    rising;                     // the last edge entered low-power mode
+    bit    moving;                     // m has not yet settled
+    bit    edge_seen;                  // lp changed since the last sample
     bit    started;                    // m has taken lp's first value
     real   line [0:2*MAX_TAPS-1];      // line[head + k] = x_c[n-k]
     int    head;
@@ -112,9 +77,20 @@ module alfspan_model #(
         return (x == x) && (x - x == 0.0);
     endfunction
 
-    // p(m) = (1 - m) p_hg + m p_lp
+    // p(m) = (1 - m) p_hg + m p_lp, with m held to 0 to 1 where it overshoots
     function automatic real blend(real p_hg, real p_lp);
-        return (1.0 - m) * p_hg + m * p_lp;
+        real share;
+        share = (m < 0.0) ? 0.0 : (m > 1.0) ? 1.0 : m;
+        return (1.0 - share) * p_hg + share * p_lp;
+    endfunction
+
+    // largest remaining term of the edge in progress
+    function automatic real largest_tau_term();
+        real largest;
+        largest = 0.0;
+        for (int k = 0; k < (rising ? terms_down : terms_up); k++)
+            if (term[k] > largest) largest = term[k];
+        return largest;
     endfunction
 
     // x - k3 x^3, held at its peak beyond |x| = 1 / sqrt(3 k3) where k3 > 0
@@ -167,6 +143,11 @@ module alfspan_model #(
         return value;
     endfunction
 
+    task automatic check_terms(string key, int count);
+        if (count < 1 || count > MAX_TERMS)
+            $fatal(1, "alfspan_model: %s: %s has %0d terms, outside 1 to %0d", path, key, count, MAX_TERMS);
+    endtask
+
     task automatic read_parameters();
         string token, rest;
         path = PARAMS;
@@ -191,32 +172,40 @@ module alfspan_model #(
         expect_key("noise_lp");      noise_lp      = read_real("noise_lp");
         expect_key("cubic_hg");      cubic_hg      = read_real("cubic_hg");
         expect_key("cubic_lp");      cubic_lp      = read_real("cubic_lp");
-        expect_key("delay_down_ns"); delay_down_ns = read_real("delay_down_ns");
-        expect_key("tau_down_ns");   tau_down_ns   = read_real("tau_down_ns");
-        expect_key("delay_up_ns");   delay_up_ns   = read_real("delay_up_ns");
-        expect_key("tau_up_ns");     tau_up_ns     = read_real("tau_up_ns");
+        expect_key("settle_down");   terms_down    = read_int("settle_down");
+        check_terms("settle_down", terms_down);
+        for (int k = 0; k < terms_down; k++) begin
+            tau_down[k]    = read_real("settle_down");
+            weight_down[k] = read_real("settle_down");
+        end
+        expect_key("settle_up");     terms_up      = read_int("settle_up");
+        check_terms("settle_up", terms_up);
+        for (int k = 0; k < terms_up; k++) begin
+            tau_up[k]    = read_real("settle_up");
+            weight_up[k] = read_real("settle_up");
+        end
         if ($fscanf(fd, "%s", token) == 1)
-            $fatal(1, "alfspan_model: %s: unexpected '%s' after tau_up_ns", path, token);
+            $fatal(1, "alfspan_model: %s: unexpected '%s' after settle_up", path, token);
         $fclose(fd);
 
         if (sample_ps <= 0.0)
             $fatal(1, "alfspan_model: %s: sample_ps must be above 0, is %g", path, sample_ps);
-        if (tau_down_ns <= 0.0 || tau_up_ns <= 0.0)
-            $fatal(1, "alfspan_model: %s: tau_down_ns and tau_up_ns must be above 0, are %g and %g",
-                   path, tau_down_ns, tau_up_ns);
+        for (int k = 0; k < terms_down; k++)
+            if (tau_down[k] <= 0.0)
+                $fatal(1, "alfspan_model: %s: settle_down time constant %0d is %g, not above 0", path, k, tau_down[k]);
+        for (int k = 0; k < terms_up; k++)
+            if (tau_up[k] <= 0.0)
+                $fatal(1, "alfspan_model: %s: settle_up time constant %0d is %g, not above 0", path, k, tau_up[k]);
         if (noise_hg < 0.0 || noise_lp < 0.0)
             $fatal(1, "alfspan_model: %s: noise_hg and noise_lp must be at least 0, are %g and %g",
                    path, noise_hg, noise_lp);
-        if (delay_down_ns < 0.0 || delay_up_ns < 0.0)
-            $fatal(1, "alfspan_model: %s: delay_down_ns and delay_up_ns must be at least 0, are %g and %g",
-                   path, delay_down_ns, delay_up_ns);
 
         seed = SEED;
         if ($value$plusargs("seed=%s", token) && $sscanf(token, "%d%s", seed, rest) != 1)
             $fatal(1, "alfspan_model: +seed=%s is not an integer", token);
         noise_scale = $sqrt(1.0 / (2.0 * sample_ps * S_PER_PS));
-        alpha_down  = 1.0 - $exp(-sample_ps / (tau_down_ns * PS_PER_NS));
-        alpha_up    = 1.0 - $exp(-sample_ps / (tau_up_ns   * PS_PER_NS));
+        for (int k = 0; k < terms_down; k++) decay_down[k] = $exp(-sample_ps / (tau_down[k] * PS_PER_NS));
+        for (int k = 0; k < terms_up; k++)   decay_up[k]   = $exp(-sample_ps / (tau_up[k] * PS_PER_NS));
         taps_4 = (taps + 3) / 4 * 4;
         head   = 0;
         for (int k = 0; k < 2 * MAX_TAPS; k++) line[k] = 0.0;
@@ -226,16 +215,10 @@ module alfspan_model #(
     // Mode pin
     // --------------------------------------------------------------------------
 
-    // An edge sets the target change and the time it applies; a newer edge
-    // replaces a change still pending.
     always @(lp) begin
         if ($isunknown(lp))
             $fatal(1, "alfspan_model: lp is %b at %.3f ps", lp, $realtime);
-        if (started) begin
-            pending        = 1'b1;
-            pending_target = lp ? 1.0 : 0.0;
-            pending_ps     = $realtime + (lp ? delay_down_ns : delay_up_ns) * PS_PER_NS;
-        end
+        if (started) edge_seen = 1'b1;
     end
 
     // --------------------------------------------------------------------------
@@ -243,7 +226,7 @@ module alfspan_model #(
     // --------------------------------------------------------------------------
 
     task automatic sample();
-        real e_n, k3, x_n, x_c, y_hg, y_lp;
+        real e_n, k3, x_n, x_c, y_hg, y_lp, departure;
         int  j;
 
         if ($isunknown(lp))
@@ -251,12 +234,35 @@ module alfspan_model #(
         if (!is_finite(rfin))
             $fatal(1, "alfspan_model: rfin is %g at %.3f ps", rfin, $realtime);
 
-        // 1. mode state
-        if (pending && $realtime >= pending_ps) begin
-            target  = pending_target;
-            pending = 1'b0;
+        // mode state: m = target + (m_edge - target) sum_k w_k exp(-t / tau_k)
+        if (edge_seen) begin
+            edge_seen = 1'b0;
+            m_edge    = m;
+            target    = lp ? 1.0 : 0.0;
+            rising    = lp;
+            moving    = 1'b1;
+            for (int k = 0; k < MAX_TERMS; k++) term[k] = 1.0;
         end
-        m = m + (target - m) * (target == 1.0 ? alpha_down : alpha_up);
+        if (moving) begin
+            departure = 0.0;
+            if (rising)
+                for (int k = 0; k < terms_down; k++) begin
+                    term[k]    = term[k] * decay_down[k];
+                    departure += weight_down[k] * term[k];
+                end
+            else
+                for (int k = 0; k < terms_up; k++) begin
+                    term[k]    = term[k] * decay_up[k];
+                    departure += weight_up[k] * term[k];
+                end
+            m = target + (m_edge - target) * departure;
+
+            // once every term has died away, m is the target exactly and one FIR sum is skipped
+            if (largest_tau_term() < SETTLED) begin
+                m      = target;
+                moving = 1'b0;
+            end
+        end
 
         // 2, 3. input-referred noise
         e_n = blend(noise_hg, noise_lp);
@@ -303,10 +309,11 @@ module alfspan_model #(
         #0;                            // let drivers set lp at time zero
         if ($isunknown(lp))
             $fatal(1, "alfspan_model: lp is %b at time zero", lp);
-        m       = lp ? 1.0 : 0.0;
-        target  = m;
-        pending = 1'b0;
-        started = 1'b1;
+        m         = lp ? 1.0 : 0.0;
+        target    = m;
+        moving    = 1'b0;
+        edge_seen = 1'b0;
+        started   = 1'b1;
         for (longint n = 0; ; n++) begin
             t_next = n * sample_ps;
             if (t_next > $realtime) #(t_next - $realtime);

@@ -1,41 +1,6 @@
 // ==============================================================================
 // alfspan_tb.sv : self-checking bench of the alfspan model
 // ==============================================================================
-//
-// Runs alfspan_model on the parameter file +params=FILE (default
-// tests/cases/model_params.txt) and checks its noise, 6 GHz gain in both
-// modes, compression, clamp and settling after both lp edges against values
-// worked out from that file:
-//
-//   sample_ps 8.333333333   T, so 6 GHz is 20 samples and w T = pi / 10
-//   gain_hg   0 2 2 0       H_hg = 2 e^-jwT + 2 e^-j2wT, |H_hg| = 4 cos(pi/20)
-//                           = 3.950753, 11.9336 dB
-//   gain_lp   0 1 1 0       |H_lp| = 2 cos(pi/20) = 1.975377, 5.9130 dB,
-//                           in phase with H_hg
-//   noise_hg  1e-10         per-sample rms e_n sqrt(1 / (2 T)) = 2.449490e-5 V;
-//                           at rfout times sqrt(2^2 + 2^2): 6.928203e-5 V
-//   noise_lp  2e-10
-//   cubic_hg  1.2           fundamental of x - k3 x^3 at peak A is
-//   cubic_lp  0.3           A (1 - 0.75 k3 A^2): 0.1 down at A = 1/3 V (hg)
-//                           and 2/3 V (lp); the clamps at 1/sqrt(3 k3) = 0.527
-//                           and 1.054 V are not reached
-//                           DC beyond the clamp: sum(gain) 2 / (3 sqrt(3 k3))
-//                           = 1.405457 V in both modes
-//   delay_down_ns 10, tau_down_ns 20, delay_up_ns 20, tau_up_ns 30
-//                           the amplitude is (1 - m) A_hg + m A_lp, so it
-//                           comes within 3 % of A_final at
-//                           delay + tau ln(|A_hg - A_lp| / (0.03 A_final)):
-//                           10 + 20 ln(100/3) = 80.13 ns after lp rises and
-//                           20 + 30 ln(50/3) = 104.40 ns after it falls
-//
-// The small-signal tone is 30 mV, and the expected values carry its own
-// compression, 1 - 0.75 k3 (30 mV)^2: 0.007 dB in high-gain mode.
-//
-// Amplitudes at 6 GHz come from a lock-in: I/Q correlation of rfout with the
-// tone over a whole number of periods. The settling trace uses a sliding
-// one-period lock-in, whose reading lags by half a period (0.08 ns).
-// The bench prints one line per check, then "model-test: PASS" or
-// "model-test: FAIL"; on failure it ends with $fatal.
 
 `timescale 1ps/1fs
 
@@ -53,7 +18,10 @@ module alfspan_tb;
     localparam int  MAX_SPP   = 64;        // samples per tone period, at most
     localparam int  TRACE_MAX = 40000;     // samples of a settling trace
 
-    // Values worked out from the parameter file (see the banner)
+    // Values worked out from tests/cases/model_params.txt. At T = 8.333 ps a
+    // 6 GHz period is 20 samples, so taps 0 2 2 0 give |H| = 4 cos(pi/20) and
+    // 0 1 1 0 give half of it, in phase. The tones carry their own compression,
+    // 1 - 0.75 k3 A^2, and the clamp of x - k3 x^3 sits at 1/sqrt(3 k3).
     localparam real T_PS        = 8.333333333;
     localparam real H_HG        = 3.950753362;     // 4 cos(pi/20)
     localparam real H_LP        = 1.975376681;     // 2 cos(pi/20)
@@ -61,10 +29,11 @@ module alfspan_tb;
     localparam real NOISE_HG    = 1.0e-10;
     localparam real K3_HG       = 1.2;
     localparam real K3_LP       = 0.3;
-    localparam real DELAY_DOWN  = 10.0;
-    localparam real TAU_DOWN    = 20.0;
-    localparam real DELAY_UP    = 20.0;
-    localparam real TAU_UP      = 30.0;
+    localparam real TAU_DOWN    = 20.0;            // settle_down 1 20 1.0
+    localparam real TAU_UP_FAST = 10.0;            // settle_up 2 10 1.5 40 -0.5
+    localparam real TAU_UP_SLOW = 40.0;
+    localparam real WEIGHT_FAST = 1.5;
+    localparam real WEIGHT_SLOW = -0.5;
     localparam real SETTLE_BAND = 0.03;
 
     localparam real A_SMALL     = 0.03;            // small-signal tone, V
@@ -222,6 +191,17 @@ module alfspan_tb;
         return (trace_ps[last_out + 1] - edge_ps) / PS_PER_NS;
     endfunction
 
+    // Last time at which the two-term departure of the up edge,
+    // 1.5 exp(-t/10) - 0.5 exp(-t/40), lies outside +-threshold
+    function real last_outside_ns(input real threshold);
+        real departure;
+        for (real t = 500.0; t > 0.0; t -= 0.01) begin
+            departure = WEIGHT_FAST * $exp(-t / TAU_UP_FAST) + WEIGHT_SLOW * $exp(-t / TAU_UP_SLOW);
+            if (departure > threshold || departure < -threshold) return t;
+        end
+        return 0.0;
+    endfunction
+
     // --------------------------------------------------------------------------
     // Checks
     // --------------------------------------------------------------------------
@@ -308,8 +288,7 @@ module alfspan_tb;
         trace_amplitude(200.0);
         lock_in(PERIODS, amp_lp);
         check("gain_lp", db(amp_lp / A_SMALL), db(H_LP * small_lp), GAIN_LIMIT_DB, "dB");
-        expected = DELAY_DOWN + TAU_DOWN * $ln((H_HG * small_hg - H_LP * small_lp)
-                                               / (SETTLE_BAND * H_LP * small_lp));
+        expected = TAU_DOWN * $ln((H_HG * small_hg - H_LP * small_lp) / (SETTLE_BAND * H_LP * small_lp));
         check("settle_down", settle_ns(edge_ps, amp_lp), expected, SETTLE_LIMIT_NS, "ns");
 
         wait_until_ns(322.0);
@@ -341,8 +320,7 @@ module alfspan_tb;
         trace_amplitude(250.0);
         lock_in(PERIODS, amp_hg_back);
         check("gain_hg_again", db(amp_hg_back / A_SMALL), db(H_HG * small_hg), GAIN_LIMIT_DB, "dB");
-        expected = DELAY_UP + TAU_UP * $ln((H_HG * small_hg - H_LP * small_lp)
-                                           / (SETTLE_BAND * H_HG * small_hg));
+        expected = last_outside_ns(SETTLE_BAND * H_HG * small_hg / (H_HG * small_hg - H_LP * small_lp));
         check("settle_up", settle_ns(edge_ps, amp_hg_back), expected, SETTLE_LIMIT_NS, "ns");
 
         // Every sample finite, and one sample per period

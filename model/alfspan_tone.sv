@@ -1,30 +1,11 @@
 // ==============================================================================
 // alfspan_tone.sv : single-tone driver of the alfspan model
 // ==============================================================================
-//
-// Drives rfin = amp sin(2 pi freq t) into alfspan_model, raises lp at down_ns
-// and lowers it at up_ns, and writes one line per model sample to the out
-// file, after the header line "time_ps rfout lp":
-//   time_ps  the sample's time in ps, %.3f
-//   rfout    the model's output in V, %.9e
-//   lp       the mode pin, 0 or 1
-// It ends with $finish at stop_ns.
-//
-// Plusargs:
-//   +params=FILE  parameter file, read by the model itself (default: the
-//                 model's PARAMS)
-//   +out=FILE     output table, required
-//   +amp=VOLTS    tone peak amplitude, incident wave, required, at least 0
-//   +freq=HZ      tone frequency, default 6e9, above 0
-//   +down_ns=T1   lp rises at T1, above 0; absent, lp stays low
-//   +up_ns=T2     lp falls at T2, after T1; needs +down_ns
-//   +stop_ns=T3   end of the run, required, above 0
-//   +seed=N       noise seed, read by the model itself, default 1
-//
-// rfin is updated half a sample after each model sample, to the sine's value
-// at that instant, so no update meets a sample instant. The model sees the
-// tone sampled at a fixed delay of half a sample, which leaves its amplitude
-// unchanged.
+
+// Usage: vvp -n alfspan_tone.vvp +params=FILE +out=FILE +amp=VOLTS +stop_ns=T
+//        [+freq=HZ] [+down_ns=T1 [+up_ns=T2]] [+seed=N]
+// lp rises at down_ns and falls at up_ns. The out file holds one line a model
+// sample: time_ps, rfout, lp.
 
 `timescale 1ps/1fs
 
@@ -125,7 +106,7 @@ module alfspan_tone;
         $finish;
     end
 
-    // rfin at (k + 1/2) T, once the first sample has given T
+    // rfin at (k + 1/2) T, so that no update meets a sample instant
     initial begin : tone
         real t_ps;
         @(dut.sampled);
