@@ -43,12 +43,9 @@ def s_matrix(port1_in, port1_out, port2_in, port2_out):
     return s
 
 
-def rollett(s):
+def rollett(network):
     """Rollett K and delta per frequency."""
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    return k, delta
+    return network.stability, np.linalg.det(network.s)
 
 
 def in_band(freq, band):
@@ -95,7 +92,7 @@ def read_mode(folder, mode):
 
 def mode_figures(network):
     freq = network.f
-    k, delta = rollett(network.s)
+    k, delta = rollett(network)
     try:
         s21_min, _ = band_min(freq, network.s_db[:, 1, 0], GAIN_BAND)
         s21_max, _ = band_max(freq, network.s_db[:, 1, 0], GAIN_BAND)

@@ -88,12 +88,10 @@ def test_pad_gain_k_and_delta():
     assert 20 * np.log10(abs(s[:, 0, 1])) == pytest.approx(-PAD_DB, abs=0.01)
     assert np.all(abs(s[:, 0, 0]) < 1e-9) and np.all(abs(s[:, 1, 1]) < 1e-9)
 
-    k, delta = sparam.rollett(s)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+    k, delta = sparam.rollett(network)
     assert k == pytest.approx((1 + gain ** 4) / (2 * gain ** 2), rel=1e-9)
     assert delta == pytest.approx(np.full(3, -gain ** 2), abs=1e-9)
-
-    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
-    assert k == pytest.approx(network.stability, rel=1e-12)
 
 
 @pytest.mark.filterwarnings("ignore:divide by zero")
@@ -129,7 +127,8 @@ def test_nonreciprocal_ports_not_swapped():
 def test_potentially_unstable_k():
     freq = np.array([6e9])
     s = sparam.s_matrix(*port_voltages(s2y(np.array([[[0.9, 0.1], [2.0, 0.9]]]), 50)))
-    k, delta = sparam.rollett(s)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+    k, delta = sparam.rollett(network)
     assert k[0] == pytest.approx(-0.61975, abs=1e-9)
     assert delta[0] == pytest.approx(0.61, abs=1e-9)
 
