@@ -10,7 +10,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES    := sparam noise compress settle power headroom network bias
 LAYOUT     := build/gds/alfspan_core.gds
 
-.PHONY: all setup typical unit signoff test crossings plots layout gds layout-png model-test clean
+.PHONY: all setup typical unit signoff test crossings plots views layout gds layout-png model-test clean
 
 all: test
 
@@ -61,6 +61,10 @@ crossings: setup layout
 # Curves for the datasheet, from the last whole signoff run
 plots: setup
 	$(VENV)/bin/python doc/plots.py
+
+# Touchstone views of every corner, from the last whole signoff run
+views: setup
+	$(VENV)/bin/python -m meas.views build/signoff/alfspan/spec build/views
 
 # ------------------------------------------------------------------------------
 # real-number model
