@@ -10,7 +10,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES    := sparam noise compress settle power headroom network bias
 LAYOUT     := build/gds/alfspan_core.gds
 
-.PHONY: all setup typical unit signoff test crossings plots views layout gds layout-png model-test clean
+.PHONY: all setup typical unit signoff test crossings plots views iip3 layout gds layout-png model-test clean
 
 all: test
 
@@ -65,6 +65,12 @@ plots: setup
 # Touchstone views of every corner, from the last whole signoff run
 views: setup
 	$(VENV)/bin/python -m meas.views build/signoff/alfspan/spec build/views
+
+# Two-tone intercept at 5 GHz on the extracted core at typical, outside CI
+iip3: setup layout
+	@signoff sim benches/iip3.toml iip3 --corner tt --samples 0 -j 1 --out build/iip3 > build/iip3.log 2>&1 || \
+		{ cat build/iip3.log; exit 1; }
+	@grep "^iip3 " build/iip3.log
 
 # ------------------------------------------------------------------------------
 # real-number model
