@@ -45,7 +45,7 @@ unit: setup
 signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit signoff
+test: unit model-test signoff
 
 # Every bench once at the six crossings on the extracted core, outside CI
 CROSSINGS := fast_hot_low slow_cold_high slowhbt_fastrc_cold slowhbt_fastrc_hot fasthbt_slowrc_cold fasthbt_slowrc_hot

@@ -293,12 +293,14 @@ def envelope(time, signal, start, stop, block=ENVELOPE_S):
 def amplitude_settling(centres, amplitude, edge, stop, share=SETTLE_SHARE):
     """Time from the edge until the amplitude stays within share of its final value.
 
-    The final value is the mean of the last FINAL_S, which must itself lie
-    within a third of share, or the phase is too short to tell.
+    The final value is the mean of the last FINAL_S. The two halves of that
+    span must agree within a third of share, or the phase is too short to tell.
     """
-    final_blocks = (centres > stop - FINAL_S) & (centres < stop)
+    final_blocks = np.flatnonzero((centres > stop - FINAL_S) & (centres < stop))
     final = np.mean(amplitude[final_blocks])
-    if np.max(np.abs(amplitude[final_blocks] - final)) > share / 3 * final:
+    half = len(final_blocks) // 2
+    drift = np.mean(amplitude[final_blocks[half:]]) - np.mean(amplitude[final_blocks[:half]])
+    if abs(drift) > share / 3 * final:
         raise MeasurementError(f"the amplitude is still moving {stop - edge:g} s after the edge at {edge:g} s")
 
     deviation = np.abs(amplitude - final) / final
