@@ -195,3 +195,54 @@ One sparam run at the cold slow-HBT crossing ended with ngspice exit code
 at once. The same run repeated 24 times, four at a time, finished every
 time. No cause was found, and a crash in CI fails the run rather than
 passing it.
+
+1.17 One time constant could not follow Q3
+------------------------------------------
+
+The model's mode change was first fitted as a delay and one time constant
+per edge, from the departure of each gain stage's current between 80% and
+20%. On the extracted core at tt, Q3's current falls past its low-power value
+within 8 ns of LP rising, to -0.88 of the step, and comes back through +0.37
+before it settles, so the fit stopped with "the departure does not decay".
+The fit now uses the mean departure of Q2 and Q3 and a sum of eleven fixed
+time constants from 0.5 to 500 ns, with weights from a ridge least-squares
+fit that add up to 1. Its rms error is 0.002 to 0.030 of the step over the
+corners of ``signoff run signoff/alfspan.toml``.
+
+1.18 The model's lock-in leaked
+-------------------------------
+
+The first measurement of the model's 6 GHz amplitude correlated each 1 ns
+block with the tone. A block takes 119, 120 or 121 samples depending on
+rounding at its edges, so the correlation leaked about 1% and a known
+first-order record settled 6.6 ns late in the unit test. A least-squares
+sine fit over each block replaced it, and the test lands within 1.5 ns.
+
+1.19 Noise read as drift
+------------------------
+
+The settling measurement first refused a phase whose last 50 ns held any 1 ns
+block more than 1% from their mean. The model's own noise gives each block
+about 0.5% of scatter, so a settled phase was refused. The check now compares
+the means of the two halves of that span.
+
+1.20 A five-fold slip was caught at one corner only
+---------------------------------------------------
+
+The model's planted fault was first the gain stages' base feed drawn in rhigh
+at the rppd's 1 um width, about five times the 10 kohm. The model's settling
+was then 201.6 ns at tt and 180.7 ns at slow_hot, against 200 ns, so the fault
+hung on 2 ns. The planted slip is now rhigh at 0.5 um, about ten times the
+feed, which gives 321 ns at tt and 272.5 ns at slow_hot (``signoff sim`` of the
+model bench on a patched copy).
+
+1.21 Icarus and signoff quirks met by the model and the IIP3 bench
+------------------------------------------------------------------
+
+Icarus Verilog 13 crashed when a task's output argument was an array element
+indexed by an automatic loop variable, and refused to override a string
+parameter with a localparam. The model's file readers are functions, and its
+testbench passes the parameter file's path as a literal. ``signoff sim --at``
+read a ``.param`` value of the IIP3 deck only up to its first space, and
+refused ``pin_dbm`` as unused while the expression that used it held spaces.
+The expression is written without spaces.
