@@ -202,7 +202,7 @@ passing it.
 The model's mode change was first fitted as a delay and one time constant
 per edge, from the departure of each gain stage's current between 80% and
 20%. On the extracted core at tt, Q3's current falls past its low-power value
-within 8 ns of LP rising, to -0.88 of the step, and comes back through +0.37
+within 8 ns of LP rising, to -0.80 of the step, and comes back through +0.37
 before it settles, so the fit stopped with "the departure does not decay".
 The fit now uses the mean departure of Q2 and Q3 and a sum of eleven fixed
 time constants from 0.5 to 500 ns, with weights from a ridge least-squares
