@@ -35,7 +35,7 @@ FIT_BAND    = (1e9, 30e9)
 GAIN_BAND   = (2e9, 10e9)
 EXCLUDE_HZ  = 0.25e9
 OUT_WEIGHT  = 0.1
-DC_WEIGHT   = 0.1
+DC_WEIGHT   = 3.0
 RIDGE       = 1e-3
 
 SETTLE_TAUS_S = np.array([0.5, 1, 2, 3, 5, 10, 20, 50, 100, 200, 500]) * 1e-9

@@ -21,11 +21,13 @@ END_S  = 1300e-9
 
 
 def known_taps(count=40, seed=3):
-    """A decaying, ringing impulse response with a delay of a few samples."""
+    """A decaying, ringing impulse response with a delay of a few samples and no DC gain."""
     index = np.arange(count)
     rng = np.random.default_rng(seed)
-    taps = np.exp(-index / 8) * np.cos(2 * np.pi * index / 9) * (index >= 3)
-    return 3 * taps + 0.01 * rng.standard_normal(count) * (index >= 3)
+    taps = 3 * np.exp(-index / 8) * np.cos(2 * np.pi * index / 9) * (index >= 3)
+    taps += 0.01 * rng.standard_normal(count) * (index >= 3)
+    taps[3] -= taps.sum()
+    return taps
 
 
 def pin(time, rise=RISE_S, fall=FALL_S):
@@ -69,6 +71,11 @@ def test_fit_never_uses_the_tone():
     assert np.count_nonzero(np.abs(GRID - model.TONE_HZ) < 1e6) == 1
     assert np.allclose(model.fit_taps(GRID, s21), model.fit_taps(GRID, spoiled))
     assert not model.fit_points(GRID)[np.abs(GRID - model.TONE_HZ) < 1e6].any()
+
+
+def test_fit_holds_no_dc_gain():
+    fitted = model.fit_taps(GRID, model.response(known_taps(), GRID))
+    assert abs(fitted.sum()) < 0.01
 
 
 def test_fit_sees_a_factor_of_two():
