@@ -219,6 +219,32 @@ module alfspan_tb;
                  name, measured, expected, limit, unit, pass ? "PASS" : "FAIL");
     endtask
 
+    // Gain at a large tone against the small-signal gain, from start_ns
+    task check_compression(input real start_ns, input string name, input real amplitude,
+                           input real small_amp, input real expected);
+        real amp;
+        wait_until_ns(start_ns);
+        tone_amp = amplitude;
+        wait_until_ns(start_ns + 2.0);
+        lock_in(PERIODS, amp);
+        check(name, (amp / amplitude) / (small_amp / A_SMALL), expected, COMP_LIMIT * expected, "");
+    endtask
+
+    // Output held at the clamp for a DC input of either sign, from start_ns
+    task check_clamp(input real start_ns, input string name, input real level, input real expected);
+        real plus, minus;
+        wait_until_ns(start_ns);
+        tone_amp = 0.0;
+        dc_level = level;
+        wait_until_ns(start_ns + 2.0);
+        mean_of(120, plus);
+        dc_level = -level;
+        wait_until_ns(start_ns + 6.0);
+        mean_of(120, minus);
+        check({name, "_plus"},  plus,   expected, CLAMP_LIMIT * expected, "V");
+        check({name, "_minus"}, minus, -expected, CLAMP_LIMIT * expected, "V");
+    endtask
+
     function real db(input real ratio);
         return 20.0 * $log10(ratio);
     endfunction
@@ -228,8 +254,8 @@ module alfspan_tb;
     // --------------------------------------------------------------------------
 
     initial begin : run
-        real   amp_hg, amp_comp_hg, amp_lp, amp_comp_lp, amp_hg_back;
-        real   plus, minus, rms, edge_ps, expected;
+        real   amp_hg, amp_lp, amp_hg_back;
+        real   rms, edge_ps, expected;
         real   small_hg, small_lp, comp_hg, comp_lp;
 
         @(dut.sampled);
@@ -259,25 +285,8 @@ module alfspan_tb;
         lock_in(PERIODS, amp_hg);
         check("gain_hg", db(amp_hg / A_SMALL), db(H_HG * small_hg), GAIN_LIMIT_DB, "dB");
 
-        wait_until_ns(72.0);
-        tone_amp = A_COMP_HG;
-        wait_until_ns(74.0);
-        lock_in(PERIODS, amp_comp_hg);
-        expected = comp_hg / small_hg;
-        check("compression_hg", (amp_comp_hg / A_COMP_HG) / (amp_hg / A_SMALL), expected,
-              COMP_LIMIT * expected, "");
-
-        wait_until_ns(92.0);
-        tone_amp = 0.0;
-        dc_level = DC_HG;
-        wait_until_ns(94.0);
-        mean_of(120, plus);
-        dc_level = -DC_HG;
-        wait_until_ns(98.0);
-        mean_of(120, minus);
-        expected = 4.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_HG));
-        check("clamp_hg_plus",  plus,   expected, CLAMP_LIMIT * expected, "V");
-        check("clamp_hg_minus", minus, -expected, CLAMP_LIMIT * expected, "V");
+        check_compression(72.0, "compression_hg", A_COMP_HG, amp_hg, comp_hg / small_hg);
+        check_clamp(92.0, "clamp_hg", DC_HG, 4.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_HG)));
 
         // Into low-power mode
         dc_level = 0.0;
@@ -291,25 +300,8 @@ module alfspan_tb;
         expected = TAU_DOWN * $ln((H_HG * small_hg - H_LP * small_lp) / (SETTLE_BAND * H_LP * small_lp));
         check("settle_down", settle_ns(edge_ps, amp_lp), expected, SETTLE_LIMIT_NS, "ns");
 
-        wait_until_ns(322.0);
-        tone_amp = A_COMP_LP;
-        wait_until_ns(324.0);
-        lock_in(PERIODS, amp_comp_lp);
-        expected = comp_lp / small_lp;
-        check("compression_lp", (amp_comp_lp / A_COMP_LP) / (amp_lp / A_SMALL), expected,
-              COMP_LIMIT * expected, "");
-
-        wait_until_ns(342.0);
-        tone_amp = 0.0;
-        dc_level = DC_LP;
-        wait_until_ns(344.0);
-        mean_of(120, plus);
-        dc_level = -DC_LP;
-        wait_until_ns(348.0);
-        mean_of(120, minus);
-        expected = 2.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_LP));
-        check("clamp_lp_plus",  plus,   expected, CLAMP_LIMIT * expected, "V");
-        check("clamp_lp_minus", minus, -expected, CLAMP_LIMIT * expected, "V");
+        check_compression(322.0, "compression_lp", A_COMP_LP, amp_lp, comp_lp / small_lp);
+        check_clamp(342.0, "clamp_lp", DC_LP, 2.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_LP)));
 
         // Back to high-gain mode
         dc_level = 0.0;
