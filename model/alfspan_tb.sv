@@ -245,6 +245,22 @@ module alfspan_tb;
         check({name, "_minus"}, minus, -expected, CLAMP_LIMIT * expected, "V");
     endtask
 
+    // LP edge at edge_ns with the small tone, then the new gain and the settling
+    task check_edge(input real edge_ns, input logic level, input real trace_ns, input string mode,
+                    input real gain, input string settle_name, input real settle_expected,
+                    output real amp);
+        real edge_ps;
+        dc_level = 0.0;
+        tone_amp = A_SMALL;
+        wait_until_ns(edge_ns);
+        lp      = level;
+        edge_ps = $realtime;
+        trace_amplitude(trace_ns);
+        lock_in(PERIODS, amp);
+        check({"gain_", mode}, db(amp / A_SMALL), db(gain), GAIN_LIMIT_DB, "dB");
+        check(settle_name, settle_ns(edge_ps, amp), settle_expected, SETTLE_LIMIT_NS, "ns");
+    endtask
+
     function real db(input real ratio);
         return 20.0 * $log10(ratio);
     endfunction
@@ -255,7 +271,7 @@ module alfspan_tb;
 
     initial begin : run
         real   amp_hg, amp_lp, amp_hg_back;
-        real   rms, edge_ps, expected;
+        real   rms, expected;
         real   small_hg, small_lp, comp_hg, comp_lp;
 
         @(dut.sampled);
@@ -289,31 +305,15 @@ module alfspan_tb;
         check_clamp(92.0, "clamp_hg", DC_HG, 4.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_HG)));
 
         // Into low-power mode
-        dc_level = 0.0;
-        tone_amp = A_SMALL;
-        wait_until_ns(104.0);
-        lp      = 1'b1;
-        edge_ps = $realtime;
-        trace_amplitude(200.0);
-        lock_in(PERIODS, amp_lp);
-        check("gain_lp", db(amp_lp / A_SMALL), db(H_LP * small_lp), GAIN_LIMIT_DB, "dB");
         expected = TAU_DOWN * $ln((H_HG * small_hg - H_LP * small_lp) / (SETTLE_BAND * H_LP * small_lp));
-        check("settle_down", settle_ns(edge_ps, amp_lp), expected, SETTLE_LIMIT_NS, "ns");
+        check_edge(104.0, 1'b1, 200.0, "lp", H_LP * small_lp, "settle_down", expected, amp_lp);
 
         check_compression(322.0, "compression_lp", A_COMP_LP, amp_lp, comp_lp / small_lp);
         check_clamp(342.0, "clamp_lp", DC_LP, 2.0 * 2.0 / (3.0 * $sqrt(3.0 * K3_LP)));
 
         // Back to high-gain mode
-        dc_level = 0.0;
-        tone_amp = A_SMALL;
-        wait_until_ns(354.0);
-        lp      = 1'b0;
-        edge_ps = $realtime;
-        trace_amplitude(250.0);
-        lock_in(PERIODS, amp_hg_back);
-        check("gain_hg_again", db(amp_hg_back / A_SMALL), db(H_HG * small_hg), GAIN_LIMIT_DB, "dB");
         expected = last_outside_ns(SETTLE_BAND * H_HG * small_hg / (H_HG * small_hg - H_LP * small_lp));
-        check("settle_up", settle_ns(edge_ps, amp_hg_back), expected, SETTLE_LIMIT_NS, "ns");
+        check_edge(354.0, 1'b0, 250.0, "hg_again", H_HG * small_hg, "settle_up", expected, amp_hg_back);
 
         // Every sample finite, and one sample per period
         check("nonfinite_samples", bad_samples, 0.0, 0.0, "");
