@@ -30,7 +30,7 @@ gain stages.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/alfspan.toml`, which
+The figures below come from `signoff run signoff/alfspan.toml --release`, which
 simulates the extracted layout of the core (capacitance only) with the coils
 as lumped inductors with a Q of 10 at 6 GHz. Typical is tt, 1.5 V, 27 C. The
 worst corner is taken over the five corners of the specification and the two
@@ -55,6 +55,8 @@ crossings kept as corners (slow HBTs with fast passives at -20 and 85 C,
 | S21 high-gain, 20 mismatch samples | at least 11 | | 14.47 | sample 3 | dB |
 | S21 low-power, 20 mismatch samples | at least 5 | | 12.63 | sample 3 | dB |
 | Q1 current with RFIN blocked at DC (own row) | 0.72 to 0.88 | 0.799 | 0.755 | slow HBTs, 85 C | mA |
+| Model S21 at 6 GHz against the transistors | at most 0.5 | 0.022 | 0.035 | fast_cold | dB |
+| Model 6 GHz amplitude settling to 3% after LP | at most 200 | 61.5 | 66.0 | slow_cold | ns |
 
 Both stretch rows are met: S11 stays at -11.06 dB or below (at most -10), and
 the noise figure is 4.92 dB at typical (at most 5). The lowest DC Vcb is that
@@ -63,20 +65,25 @@ at slow_hot. LP sets Q2 to 0.48 to 0.51 and Q3 to 0.48 to 0.57 of their
 high-gain currents. Above the band, S21 peaks near 15 GHz, at most 2.4 dB over
 the in-band maximum in high-gain mode and 3.1 dB in low-power mode (fast_cold).
 
+The model rows compare the real-number model in `model/alfspan.sv`, fitted at
+each corner from that corner's transistor runs, with the extracted core. Its
+two-tone IIP3 at 5 and 5.1 GHz, from `make iip3` on the extracted core at
+typical, is -9.76 dBm.
+
 The drawn core measures 374 by 282 um and carries 2,708 fF of extracted
 wiring capacitance. `signoff run signoff/alfspan_core.toml` passes DRC, LVS
-and its gain row on the extraction (13.41 dB at slow_hot at the least), and
-ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, because the
-real-number model is not built yet. `signoff/pending` lists what is open, and
-`doc/design_review.rst` compares these figures with the schematic and gives
-the crossings.
+and its gain row on the extraction (13.41 dB at slow_hot at the least).
+Both configurations end SIGNOFF PASS, also with `--release`, and
+`signoff/pending` is empty. `doc/datasheet.rst` gives every figure at every
+corner, the model's parameters and the IIP3 record, and
+`doc/design_review.rst` compares the figures with the schematic.
 
 The curves below are drawn by `make plots` from the same run, and the core by
 `make layout-png` from the built GDS.
 
-![S-parameters at typical](doc/s_parameters.png)
+![S21 at every corner](doc/s21.png)
 
-![Noise figure at typical](doc/noise_figure.png)
+![Noise figure at every corner](doc/noise_figure.png)
 
 ![Drawn core](doc/alfspan_core.png)
 
@@ -96,7 +103,7 @@ The amplifier cell `alfspan` has the ports below.
 ## 3. Getting started
 
 A fresh machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with venv, a Python with KLayout's module and the kit's PCells as
+Icarus Verilog, Python 3 with venv, a Python with KLayout's module and the kit's PCells as
 `$PYTHON_EXE` (default `/opt/eda/bin/python3`), and `signoff`, the project's
 sign-off command. The Makefile installs numpy, scikit-rf, matplotlib, klayout
 and pytest into `.venv`.
@@ -108,9 +115,9 @@ make typical
 ```
 
 To set up and pass the tests (the measurement and layout-rule tests, the
-drawing of the core with its own LU.b and wide-metal figures, then `signoff
-run` on every configuration in `signoff/`, over every corner, the mismatch
-samples and the planted faults):
+model's testbench, the drawing of the core with its own LU.b and wide-metal
+figures, then `signoff run` on every configuration in `signoff/`, over every
+corner, the mismatch samples and the planted faults):
 
 ```
 make test
@@ -120,8 +127,15 @@ make test
 is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF
 OPEN.
 
-`make crossings` runs every bench once on the extracted core at the six
-crossings of the corners (about 4 minutes on 8 cores), outside CI.
+Further targets run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make model-test` | the model's self-checking testbench in Icarus (also part of `make test`) |
+| `make crossings` | every bench once on the extracted core at the six crossings of the corners, about 4 minutes on 8 cores |
+| `make iip3` | the two-tone IIP3 on the extracted core at typical, about 150 s |
+| `make views` | a Touchstone file a corner and mode in `build/views/`, from the last sign-off run |
+| `make plots` | the datasheet's curves, from the last sign-off run |
 
 ## 4. Files
 
@@ -132,7 +146,8 @@ The tree is laid out as follows.
 | `cells/` | one SPICE subcircuit a block, the core, the top level, the coils and the network prototype |
 | `benches/` | one ngspice deck a bench, and the configuration of the crossings |
 | `layout/` | the drawing script of the core, its picture and the own rule measurement |
-| `meas/` | measurement code (S-parameters, noise, tone gain, settling) and the network conversion |
+| `meas/` | measurement code (S-parameters, noise, tone gain, settling, IIP3, Touchstone views), the network conversion and the model's parameter fit |
+| `model/` | the real-number model, its testbench and its tone driver |
 | `tests/` | measurement and rule tests, their drawn cases and the planted faults |
 | `signoff/` | the models and analog configurations, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review, design notes and the plotting script |
