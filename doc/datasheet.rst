@@ -300,13 +300,13 @@ layout-rule unit tests, the model testbench, the drawing of the core, and
 samples and the planted faults. Each planted fault is a patch applied to a
 copy of the project, and the table lists what catches it.
 
-================================================ ==================================
-Planted fault                                    Caught by
-================================================ ==================================
-T1's coils coupled series-aiding                 network against prototype row
+================================================ ==========================================
+Planted fault                                    Caught by, in the run of section 4.1
+================================================ ==========================================
+T1's coils coupled series-aiding                 network against prototype, 9.1 to 12.6 dB
 Splitter dummies with their gates on IREF        LVS of the drawn core
-Gain stages' base feed in rhigh at 0.5 um        model settling row (321 ns at tt)
-================================================ ==================================
+Gain stages' base feed in rhigh at 0.5 um        model settling, 153 to 416 ns (6 corners)
+================================================ ==========================================
 
 9. Figure of merit
 ==================
