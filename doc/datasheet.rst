@@ -301,11 +301,11 @@ samples and the planted faults. Each planted fault is a patch applied to a
 copy of the project, and the table lists what catches it.
 
 ================================================ ==========================================
-Planted fault                                    Caught by, in the run of section 4.1
+Planted fault                                    Caught by, in the release run
 ================================================ ==========================================
 T1's coils coupled series-aiding                 network against prototype, 9.1 to 12.6 dB
 Splitter dummies with their gates on IREF        LVS of the drawn core
-Gain stages' base feed in rhigh at 0.5 um        model settling, 153 to 416 ns (6 corners)
+Gain stages' base feed in rhigh at 0.5 um        model settling, 153 to 416 ns, over 200 ns at 6 of 7 corners
 ================================================ ==========================================
 
 9. Figure of merit
