@@ -108,6 +108,9 @@ figure is 4.92 dB at typical (aim 5). The lowest Vcb belongs to a
 diode-connected reference. Among the gain devices Q3 has the least, 10 mV at
 slow_hot. Q1's current with RFIN blocked is the project's own row.
 
+The curves in this datasheet are drawn by ``make plots`` (``doc/plots.py``)
+from the same run, and the core by ``make layout-png`` from its GDS.
+
 .. image:: s21.png
 
 .. image:: s11.png
