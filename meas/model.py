@@ -5,7 +5,6 @@
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -231,7 +230,7 @@ def read_operating(log_text):
 # ------------------------------------------------------------------------------
 
 
-def parameter_text(params, corner):
+def parameter_text(params):
     lines = [f"sample_ps     {SAMPLE_S * 1e12:.9f}",
              f"taps          {len(params['gain_hg'])}"]
     for mode in MODES:
@@ -315,7 +314,23 @@ def amplitude_settling(centres, amplitude, edge, stop, share=SETTLE_SHARE):
     return centres[last] + fraction * (centres[last + 1] - centres[last]) - edge
 
 
+def pin_edges(time, lp):
+    """Times of the first rise of lp and of its fall after that."""
+    high = np.flatnonzero(np.asarray(lp) > 0.5)
+    if len(high) == 0:
+        raise MeasurementError("lp never rises in the model's record")
+    low = np.flatnonzero(np.asarray(lp[high[0]:]) < 0.5)
+    if len(low) == 0:
+        raise MeasurementError("lp never falls in the model's record")
+    return time[high[0]], time[high[0] + low[0]]
+
+
 def model_figures(time, rfout, lp, amplitude, down, up, stop):
+    step = np.median(np.diff(time))
+    for name, seen, asked in zip(("rise", "fall"), pin_edges(time, lp), (down, up)):
+        if abs(seen - asked) > 2 * step:
+            raise MeasurementError(f"lp's {name} is at {seen:g} s in the model's record, not at {asked:g} s")
+
     gain = {
         "hg": tone_amplitude(time, rfout, down - GAIN_WINDOW_S, down) / amplitude,
         "lp": tone_amplitude(time, rfout, up - GAIN_WINDOW_S, up) / amplitude,
@@ -344,7 +359,7 @@ def run(command, folder, log_name):
 
 
 def run_model(folder, params):
-    Path(folder, "model_params.txt").write_text(parameter_text(params, os.environ.get("SIGNOFF_CORNER", "")))
+    Path(folder, "model_params.txt").write_text(parameter_text(params))
     run(["iverilog", "-g2012", "-o", "model.vvp", *map(str, MODEL_FILES)], folder, "iverilog.log")
 
     window = model_window(params)

@@ -219,6 +219,14 @@ def test_model_settling_follows_a_swapped_edge():
     assert settle_up == pytest.approx(10e-9 * np.log(0.5 / 0.03), abs=1.5e-9)
 
 
+def test_model_record_with_a_misplaced_edge_fails():
+    time, rfout, lp, down, up, stop = model_record()
+    with pytest.raises(MeasurementError):
+        model.model_figures(time, rfout, lp, 5e-3, down + 5e-9, up, stop)
+    with pytest.raises(MeasurementError):
+        model.model_figures(time, rfout, np.zeros(len(time)), 5e-3, down, up, stop)
+
+
 def test_model_that_never_settles_fails():
     time, rfout, lp, down, up, stop = model_record(tau_down=300e-9)
     with pytest.raises(MeasurementError):
@@ -249,6 +257,6 @@ def test_parameter_text_order():
               "cubic_hg": 100.0, "cubic_lp": 200.0,
               "settle_down": np.full(len(model.SETTLE_TAUS_S), 1 / len(model.SETTLE_TAUS_S)),
               "settle_up": np.full(len(model.SETTLE_TAUS_S), 1 / len(model.SETTLE_TAUS_S))}
-    keys = [line.split()[0] for line in model.parameter_text(params, "tt").splitlines()]
+    keys = [line.split()[0] for line in model.parameter_text(params).splitlines()]
     assert keys == ["sample_ps", "taps", "gain_hg", "gain_lp", "noise_hg", "noise_lp",
                     "cubic_hg", "cubic_lp", "settle_down", "settle_up"]
