@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import settle, tone
+from meas import noise, settle, sparam, tone
 from meas.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
 
 # ------------------------------------------------------------------------------
@@ -22,10 +22,6 @@ DECK         = ROOT / "benches" / "model.sp"
 CORE_INCLUDE = ".include cells/alfspan_core.spice"
 MODEL_FILES  = [ROOT / "model" / "alfspan.sv", ROOT / "model" / "alfspan_tone.sv"]
 MODES        = ("hg", "lp")
-
-PORT_OHMS     = 50.0
-BOLTZMANN     = 1.380649e-23
-SOURCE_KELVIN = 290.0
 
 TONE_HZ     = 6e9
 SAMPLE_S    = 1 / 120e9
@@ -105,16 +101,20 @@ def noise_density(frequency, inoise):
     inoise is referred to the source's open-circuit voltage, which is twice
     the incident wave, so its power is divided by four.
     """
-    band = (frequency >= GAIN_BAND[0] * (1 - 1e-9)) & (frequency <= GAIN_BAND[1] * (1 + 1e-9))
-    if np.count_nonzero(band) < 3 or frequency.min() > GAIN_BAND[0] * 1.001 or frequency.max() < GAIN_BAND[1] * 0.999:
-        raise MeasurementError("the noise run does not cover 2 to 10 GHz")
+    try:
+        band = sparam.in_band(frequency, GAIN_BAND)
+    except MeasurementError as error:
+        raise MeasurementError(f"noise run: {error}") from None
+    if np.count_nonzero(band) < 3:
+        raise MeasurementError("the noise run has fewer than 3 points from 2 to 10 GHz")
     if np.any(inoise[band] <= 0):
         raise MeasurementError("the noise run holds a non-positive density")
     return np.sqrt(np.mean(inoise[band]) / 4)
 
 
 def noise_figure_db(density):
-    return 10 * np.log10(1 + density ** 2 / (BOLTZMANN * SOURCE_KELVIN * PORT_OHMS))
+    """NF of an incident-wave density, whose source-referred power is four times its own."""
+    return noise.noise_figure_db(4 * density ** 2)
 
 
 def cubic_term(gain_ratio, amplitude):
@@ -349,9 +349,9 @@ def model_window(params):
     return max(MODEL_WINDOW_S, np.ceil(2 * longest / 100e-9) * 100e-9)
 
 
-def run(command, folder, log_name):
+def run(command, folder, log_name, env=None):
     with open(os.path.join(folder, log_name), "w") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
     text = Path(folder, log_name).read_text()
     if result.returncode != 0:
         raise MeasurementError(f"{command[0]} exited with {result.returncode} (see {log_name})")
@@ -399,13 +399,10 @@ def write_deck(folder):
 def simulate(folder):
     write_deck(folder)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    with open(os.path.join(folder, "model_spice.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=env)
-    text = Path(folder, "model_spice.log").read_text()
+    text = run(["ngspice", "-b", "model.sp"], folder, "model_spice.log", env)
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(f"ngspice failed: {errors[0] if errors else result.returncode} (see model_spice.log)")
+    if errors:
+        raise MeasurementError(f"ngspice failed: {errors[0]} (see model_spice.log)")
     return text
 
 

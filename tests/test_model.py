@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from meas import model, settle
+from meas import model, noise, settle
 from meas.wrdata import MeasurementError
 from common import write_table
 
@@ -103,7 +103,7 @@ def test_noise_density_is_a_quarter_of_the_source_referred_power():
 
 def test_noise_figure_of_the_density():
     # F - 1 = 1 when the added density equals the source's kT R
-    density = np.sqrt(model.BOLTZMANN * model.SOURCE_KELVIN * model.PORT_OHMS)
+    density = np.sqrt(noise.BOLTZMANN * noise.SOURCE_KELVIN * noise.SOURCE_OHMS)
     assert model.noise_figure_db(density) == pytest.approx(10 * np.log10(2))
 
 
