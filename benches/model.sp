@@ -37,7 +37,23 @@ set sqrnoise
 set wr_singlescale
 set wr_vecnames
 
+* noise in both modes, ahead of the save list, which would leave .noise empty
+noise v(rfout) VS1 lin 33 2g 10g
+setplot previous
+wrdata model_noise_hg.txt inoise_spectrum
+alterparam lp_before = 1
+alterparam lp_after = 1
+reset
+noise v(rfout) VS1 lin 33 2g 10g
+setplot previous
+wrdata model_noise_lp.txt inoise_spectrum
+
+save v(src) v(rfout) v(lp) v(xdut.xcore.e2) v(xdut.xcore.e3)
+
 * high-gain mode
+alterparam lp_before = 0
+alterparam lp_after = 0
+reset
 op
 let e2 = v(xdut.xcore.e2)
 let e3 = v(xdut.xcore.e3)
@@ -46,9 +62,6 @@ ac lin 300 0.1g 30g
 wrdata model_ac_hg.txt v(rfout)
 ac lin 1 6g 6g
 wrdata model_ac6_hg.txt v(rfout)
-noise v(rfout) VS1 lin 33 2g 10g
-setplot previous
-wrdata model_noise_hg.txt inoise_spectrum
 alterparam tone = 1
 reset
 tran 4p 10n 0 4p
@@ -67,9 +80,6 @@ ac lin 300 0.1g 30g
 wrdata model_ac_lp.txt v(rfout)
 ac lin 1 6g 6g
 wrdata model_ac6_lp.txt v(rfout)
-noise v(rfout) VS1 lin 33 2g 10g
-setplot previous
-wrdata model_noise_lp.txt inoise_spectrum
 alterparam tone = 1
 reset
 tran 4p 10n 0 4p
