@@ -314,9 +314,10 @@ Gain stages' base feed in rhigh at 0.5 um        model settling, 153 to 416 ns, 
 9. Figure of merit
 ==================
 
-With the extracted figures at typical, S21 of 15.42 dB (5.90) at its lowest
-in the band, 8 GHz of bandwidth, 32.26 mW and a noise figure of 4.92 dB at
-its highest in the band (F = 3.10), the figure of merit
+With the extracted figures at typical from the run of section 4.1, S21 of
+15.42 dB (5.90) at its lowest in the band, 8 GHz of bandwidth, 32.26 mW and a
+noise figure of 4.92 dB at its highest in the band (F = 3.10), the figure of
+merit
 S21 x BW / (Pdc x (F - 1)) is 0.70 GHz/mW.
 
 10. Limitations and what was not run
@@ -324,7 +325,7 @@ S21 x BW / (Pdc x (F - 1)) is 0.70 GHz/mW.
 
 - The noise figure aim of 6 dB at every corner, a design target below the
   specification's 6.5 dB, is missed at slow_hot (6.13 dB) and at the hot
-  slow-HBT crossing (6.36 dB).
+  slow-HBT crossing (6.36 dB), extracted, in the run of section 4.1.
 - S21 peaks near 15 GHz, above the band, by up to 2.4 dB over the in-band
   maximum in high-gain mode and 3.1 dB in low-power mode (fast_cold).
 - The coils are lumped with a fixed Q, and extraction gives capacitance only.

@@ -234,7 +234,7 @@ at the rppd's 1 um width, about five times the 10 kohm. The model's settling
 was then 201.6 ns at tt and 180.7 ns at slow_hot, against 200 ns, so the fault
 hung on 2 ns. The planted slip is now rhigh at 0.5 um, about ten times the
 feed, which gives 321 ns at tt and 272.5 ns at slow_hot (``signoff sim`` of the
-model bench on a patched copy).
+model bench on the extracted core of a patched copy).
 
 1.21 Icarus and signoff quirks met by the model and the IIP3 bench
 ------------------------------------------------------------------
@@ -246,3 +246,23 @@ testbench passes the parameter file's path as a literal. ``signoff sim --at``
 read a ``.param`` value of the IIP3 deck only up to its first space, and
 refused ``pin_dbm`` as unused while the expression that used it held spaces.
 The expression is written without spaces.
+
+1.22 The model bench lost its noise runs
+----------------------------------------
+
+The first model deck saved only the five nodes that the fit reads, and
+ngspice then ran .noise with no data ("no data saved for Noise analysis").
+Its spectrum plot was also fetched by name (``noise1``), which the other
+analyses' numbering moved. The noise runs of both modes now come first, with
+every node saved, the spectrum is fetched as the plot before the integrated
+one (``setplot previous``), and the save list follows them.
+
+1.23 The model passed DC
+------------------------
+
+The band fit first held DC to zero with a weight of 0.1, and the fitted taps
+passed 0.36 to 1.25 of a DC input in low-power mode and about -0.4 in
+high-gain mode over the corners of ``signoff run signoff/alfspan.toml`` (the
+extracted core), where the amplifier passes none. A weight of 3 holds every
+corner within 0.003, and the largest fit error from 2 to 10 GHz rose from
+0.022 to 0.043 dB.
