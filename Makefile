@@ -7,10 +7,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       := .venv
 CONFIG     := signoff/alfspan.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES    := sparam noise compress settle power headroom network bias
+BENCHES    := sparam noise compress settle sbstep power headroom network bias
 LAYOUT     := build/gds/alfspan_core.gds
 
-.PHONY: all setup typical unit signoff test crossings plots views iip3 layout gds layout-png model-test clean
+.PHONY: all setup typical unit signoff test crossings plots views iip3 iref layout gds layout-png model-test \
+        coils em coil-models coil-swap clean
 
 all: test
 
@@ -42,7 +43,7 @@ unit: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # Every configuration runs whole, and a failing one stops the target
-signoff: setup layout
+signoff: setup layout coils
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit model-test signoff
@@ -72,6 +73,12 @@ iip3: setup layout
 		{ cat build/iip3.log; exit 1; }
 	@grep "^iip3 " build/iip3.log
 
+# S-parameters and noise at typical with IREF 10% low and high, outside CI
+iref: setup layout
+	@signoff sim $(CONFIG) sparam noise --corner tt --samples 0 --at iref_ua=90,110 -j 4 --out build/iref \
+		> build/iref.log 2>&1 || { cat build/iref.log; exit 1; }
+	@grep -E "^row (s21|s11|noise)" build/iref.log
+
 # ------------------------------------------------------------------------------
 # real-number model
 # ------------------------------------------------------------------------------
@@ -97,10 +104,10 @@ model-test:
 		{ cat $(MODEL_BUILD)/garbled.log; echo "model-test: the garbled parameter file failed for another reason"; exit 1; }; \
 	echo "model-test: the garbled parameter file stops the model"
 	@vvp -n $(MODEL_TONE) +params=$(MODEL_CASES)/model_params.txt +out=$(MODEL_BUILD)/tone.txt \
-		+amp=0.03 +down_ns=5 +up_ns=10 +stop_ns=20 > $(MODEL_BUILD)/tone.log 2>&1 || \
+		+amp=0.03 +down_ns=5 +up_ns=10 +stop_ns=20 +sb=1 > $(MODEL_BUILD)/tone.log 2>&1 || \
 		{ cat $(MODEL_BUILD)/tone.log; echo "model-test: the tone driver failed"; exit 1; }; \
-	[ "$$(head -n 1 $(MODEL_BUILD)/tone.txt)" = "time_ps rfout lp" ] && grep -q " 1$$" $(MODEL_BUILD)/tone.txt || \
-		{ echo "model-test: the tone driver's table lacks its header or its low-power rows"; exit 1; }; \
+	[ "$$(head -n 1 $(MODEL_BUILD)/tone.txt)" = "time_ps rfout lp sb" ] && grep -q " 1 1$$" $(MODEL_BUILD)/tone.txt || \
+		{ echo "model-test: the tone driver's table lacks its header or its low-power rows with SB"; exit 1; }; \
 	echo "model-test: the tone driver writes its table"
 
 # ------------------------------------------------------------------------------
@@ -115,6 +122,35 @@ gds: layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/alfspan_core.png
+
+# ------------------------------------------------------------------------------
+# drawn coils, their EM solves and models
+# ------------------------------------------------------------------------------
+
+EM_VENV := build/em/venv
+COILS   := coil_t2 coil_lin coil_t1
+
+# Drawn at the lumped values, with their EM frames and ports
+coils:
+	$(PYTHON_EXE) layout/coils.py
+
+$(EM_VENV)/.installed: em/requirements.txt
+	$(PYTHON) -m venv $(EM_VENV)
+	$(EM_VENV)/bin/pip install --quiet --disable-pip-version-check -r em/requirements.txt
+	touch $@
+
+# One Palace solve at a time, each on 4 ranks and up to 13 GB, outside CI
+em: $(EM_VENV)/.installed coils
+	@for coil in $(COILS); do $(EM_VENV)/bin/python -m em.solve $$coil || exit 1; done
+
+# Regenerates the committed cells/coil_models.spice and cells/coil_lin_layout.spice
+# from the last make em
+coil-models: setup
+	$(VENV)/bin/python -m em.fit build/em/coils.json cells/coil_models.spice
+
+# Every row at typical with one coil at a time on its model, outside CI
+coil-swap: setup layout
+	$(VENV)/bin/python -m em.swap 4
 
 clean:
 	rm -rf build $(VENV)

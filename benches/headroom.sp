@@ -7,7 +7,7 @@
 .param lp_on = 0
 
 * amplifier
-XDUT   rfin rfout vcc  0    iref lp   alfspan
+XDUT   rfin rfout vcc  0    iref lp   sb   alfspan
 
 * supply through the bond wire
 VCC    vcc_s  0      {vdd}
@@ -21,6 +21,10 @@ RREF   iref   0      1meg
 * mode pin
 VLP    lp_s   0      {lp_on*vdd}
 RLP    lp_s   lp     1k
+
+* sub-band pin, full band
+VSB    sb_s   0      0
+RSB    sb_s   sb     1k
 
 * -22 dBm tone from 5 ns, 50.24 mV peak open-circuit behind 50 ohm
 VS1    src    0      dc 0 sin(0 50.24m 6g 5n)

@@ -11,7 +11,7 @@
 .param vtone   = {2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
 
 * amplifier
-XDUT   rfin rfout vcc  0    iref lp   alfspan
+XDUT   rfin rfout vcc  0    iref lp   sb   alfspan
 
 * supply through the bond wire
 VCC    vcc_s  0      {vdd}
@@ -25,6 +25,10 @@ RREF   iref   0      1meg
 * mode pin, high-gain
 VLP    lp_s   0      0
 RLP    lp_s   lp     1k
+
+* sub-band pin, full band
+VSB    sb_s   0      0
+RSB    sb_s   sb     1k
 
 * two tones in series behind 50 ohm
 VT1    tone   0      dc 0 sin(0 {vtone} 5g)

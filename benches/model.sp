@@ -7,9 +7,11 @@
 .param lp_before = 0
 .param lp_after  = 0
 .param tone      = 0
+.param tone_hz   = 6g
+.param sb_on     = 0
 
 * amplifier
-XDUT   rfin rfout vcc  0    iref lp   alfspan
+XDUT   rfin rfout vcc  0    iref lp   sb   alfspan
 
 * supply through the bond wire
 VCC    vcc_s  0      {vdd}
@@ -25,9 +27,13 @@ VLP    lp_s   0      pwl(0 {lp_before*vdd} 300n {lp_before*vdd} 301n {lp_after*v
 +                        800n {lp_after*vdd} 801n {lp_before*vdd})
 RLP    lp_s   lp     1k
 
+* sub-band pin, full band unless sb_on
+VSB    sb_s   0      {sb_on*vdd}
+RSB    sb_s   sb     1k
+
 * ports, -22 dBm available with tone = 1
 * The source and load resistors are noiseless, so inoise is the amplifier's own.
-VS1    src    0      dc 0 ac 1 sin(0 {tone*50.24m} 6g)
+VS1    src    0      dc 0 ac 1 sin(0 {tone*50.24m} {tone_hz})
 RS1    src    rfin   50 noisy=0
 RS2    rfout  0      50 noisy=0
 
@@ -47,6 +53,20 @@ reset
 noise v(rfout) VS1 lin 33 2g 10g
 setplot previous
 wrdata model_noise_lp.txt inoise_spectrum
+
+* noise with SB over the sub-band, low-power mode first
+alterparam sb_on = 1
+reset
+noise v(rfout) VS1 lin 11 2g 3g
+setplot previous
+wrdata model_noise_lpsb.txt inoise_spectrum
+alterparam lp_before = 0
+alterparam lp_after = 0
+reset
+noise v(rfout) VS1 lin 11 2g 3g
+setplot previous
+wrdata model_noise_hgsb.txt inoise_spectrum
+alterparam sb_on = 0
 
 save v(src) v(rfout) v(lp) v(xdut.xcore.e2) v(xdut.xcore.e3)
 
@@ -92,5 +112,30 @@ alterparam tone = 0
 reset
 tran 0.2n 1300n 0 0.5n
 wrdata model_settle.txt v(lp) v(xdut.xcore.e2) v(xdut.xcore.e3)
+
+* high-gain mode with SB, tone at 2.5 GHz
+alterparam lp_before = 0
+alterparam lp_after = 0
+alterparam sb_on = 1
+reset
+ac lin 300 0.1g 30g
+wrdata model_ac_hgsb.txt v(rfout)
+ac lin 1 2.5g 2.5g
+wrdata model_ac2g5_hgsb.txt v(rfout)
+alterparam tone = 1
+alterparam tone_hz = 2.5g
+reset
+tran 10p 10n 0 10p
+wrdata model_tone_hgsb.txt v(src) v(rfout)
+
+* low-power mode with SB
+alterparam lp_before = 1
+alterparam lp_after = 1
+alterparam tone = 0
+reset
+ac lin 300 0.1g 30g
+wrdata model_ac_lpsb.txt v(rfout)
+ac lin 1 2.5g 2.5g
+wrdata model_ac2g5_lpsb.txt v(rfout)
 .endc
 .end

@@ -5,7 +5,7 @@
 .include cells/alfspan.spice
 
 * amplifier
-XDUT   rfin rfout vcc  0    iref lp   alfspan
+XDUT   rfin rfout vcc  0    iref lp   sb   alfspan
 
 * supply through the bond wire
 VCC    vcc_s  0      {vdd}
@@ -19,6 +19,10 @@ RREF   iref   0      1meg
 * mode pin, low-power from 300 ns to 800 ns, 1 ns edges
 VLP    lp_s   0      pwl(0 0 300n 0 301n {vdd} 800n {vdd} 801n 0)
 RLP    lp_s   lp     1k
+
+* sub-band pin, full band
+VSB    sb_s   0      0
+RSB    sb_s   sb     1k
 
 * idle ports
 RS1    rfin   0      50

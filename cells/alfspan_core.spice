@@ -7,8 +7,9 @@
 .include lna_gain.spice
 .include lna_buffer.spice
 .include lna_bias.spice
+.include lna_subband.spice
 
-.subckt alfspan_core rfin in c1 x1 n1 c2 x2 n2 c3 x3 n3 out vcc vss iref lp
+.subckt alfspan_core rfin in c1 x1 n1 c2 x2 n2 c3 x3 n3 out vcc vss iref lp sb
 
 * signal path, with the bases and emitters named here so that benches probe
 * them under the same name on the schematic and on the extraction
@@ -19,6 +20,9 @@ XBUF   n3   out  vn   vcc  vss  b4   e4            lna_buffer
 
 * damper of T1's series resonance near 18 GHz
 XRDC   c1   n1   vss  rppd w=1u l=13.27u          ; 3.5 kohm, no DC across it
+
+* sub-band switch
+XSB    in   sb   vss  lna_subband
 
 * bias
 XBIAS  iref lp   vr1  vr2  vr3  vn   vcc  vss

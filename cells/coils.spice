@@ -18,3 +18,25 @@ L1     ci   x    {l1}
 L2     ni   x    {l2}
 K1     L1   L2   {k}
 .ends coil_pair
+
+* ------------------------------------------------------------------------------
+* Places in the amplifier
+* ------------------------------------------------------------------------------
+
+* vss is the substrate under a drawn coil, which the lumped coils leave open
+
+.subckt coil_lin a b vss l=1n
+XL     a    b    coil      l={l}
+.ends coil_lin
+
+.subckt coil_t1 c x n vss l1=1n l2=1n k=0.5 lossless=0
+XP     c    x    n    coil_pair l1={l1} l2={l2} k={k} lossless={lossless}
+.ends coil_t1
+
+.subckt coil_t2 c x n vss l1=1n l2=1n k=0.5 lossless=0
+XP     c    x    n    coil_pair l1={l1} l2={l2} k={k} lossless={lossless}
+.ends coil_t2
+
+.subckt coil_t3 c x n vss l1=1n l2=1n k=0.5 lossless=0
+XP     c    x    n    coil_pair l1={l1} l2={l2} k={k} lossless={lossless}
+.ends coil_t3

@@ -266,3 +266,268 @@ high-gain mode over the corners of ``signoff run signoff/alfspan.toml`` (the
 extracted core), where the amplifier passes none. A weight of 3 holds every
 corner within 0.003, and the largest fit error from 2 to 10 GHz rose from
 0.022 to 0.043 dB.
+
+1.24 The switch's off capacitance cost noise at 10 GHz
+------------------------------------------------------
+
+The sub-band switch was first simulated at the sizes of the plan's budget,
+C_SB of 0.49 to 1.35 pF with 240 um of switch. With SB low its off
+capacitance in series with C_SB stayed on the input node. At the hot
+slow-HBT corner the full band's highest noise figure rose from 6.36 dB to
+6.56 and 6.63 dB (at 10 GHz with 1.35 pF, where it had been 6.05 dB), and
+S11 at fast_cold rose from -11.06 to -9.6 dB. The noise with SB high
+was set at 2 GHz by the full band's own 6.36 dB at the hot slow-HBT corner.
+L_IN was no lever: with QR1 rescaled to keep Q1's current, 9 and 10 nH left
+the 10 GHz figure within 0.02 dB and raised the one at 2 GHz, and 14 nH did
+the reverse. One input-coupling unit instead of two took 31 fF of bottom
+plate off the input node and 0.13 dB off the 10 GHz figure, but raised
+delta at fast_cold to 0.976 and the sub-band noise to 6.53 dB.
+
+The sizes were then swept with the switch as a schematic beside the
+extracted core (``signoff sim`` run folders of the sparam and noise benches,
+edited and rerun outside signoff), and C_SB and the switch were chosen at
+the two hot corners first. The table gives the full-band noise figure at
+slow_hot and the sub-band one at the hot slow-HBT corner, the worst of each.
+The first two sizes were run at tt, fast_cold and the hot slow-HBT corner
+alone, so their full-band figure is the one at that corner (x.h), and the
+last was not run at tt.
+
+========== ========= ============== ============== ======================
+C_SB (pF)  W (um)    Full band (dB) Sub-band (dB)  Attenuation, tt 10 GHz
+========== ========= ============== ============== ======================
+0.80       240       6.60 (x.h)     7.41           5.7
+0.49       240       6.56 (x.h)     6.61           4.2
+0.34       160       6.51           6.50           3.4
+0.30       200       6.54           6.45           3.0
+0.22       100       6.39           6.44           2.6
+0.19       120       6.41           6.41           2.4
+0.19       80        6.35           6.43           --
+========== ========= ============== ============== ======================
+
+0.22 pF (a 12 um cap_cmim) with 100 um of switch was drawn. A larger switch
+lowers the sub-band noise only by less than its off capacitance adds to the
+full band's. The sub-band's attenuation is small as a result.
+
+1.25 The model bench lost its switch while the core was redrawn
+---------------------------------------------------------------
+
+While the switch sat at the amplifier level, beside the drawn core, the
+model bench failed: it replaces the core's include with the extracted
+netlist, which held no ``lna_subband``. Once the switch was drawn inside
+the core, the extraction carries it and the bench runs as before.
+
+1.26 ngspice control loops over modes
+-------------------------------------
+
+The sparam deck's first loop over the four modes compared strings in
+``if $mode eq lp``, which ngspice never took, and a counter made by ``let``
+was lost at each ``reset`` because it lived in the previous plot. The deck
+now loops over the numbers of LP and SB with two ``foreach`` and builds the
+mode's name from them.
+
+1.27 One name for each ``--at``
+-------------------------------
+
+``signoff sim --at tone_ghz=2.5,sb_on=1`` was read as a sweep of tone_ghz
+over 2.5 and "sb_on=1", and its second run failed. Each parameter takes an
+``--at`` of its own.
+
+1.28 Q1's probe on the extraction
+---------------------------------
+
+The SB-edge bench first probed Q1 as ``@q.xdut.xcore.xin.xq1.qnpn13g2[ic]``,
+the schematic's path, and ngspice found no such vector. The extraction is
+flat, so the device is ``xin_xq1``, and the bench now probes
+``@q.xdut.xcore.xin_xq1.qnpn13g2[ic]``. The bench runs on the extraction
+alone.
+
+1.29 C_SB at RFIN was no fault
+------------------------------
+
+The first candidate for the sub-band's planted fault tied C_SB to RFIN,
+ahead of the 9.8 pF input coupling. With 0.22 pF this moved no figure: the
+coupling is 6.5 ohm at 2.5 GHz, and every sub-band row held at every corner
+in the scratch sweep of 1.24 (S11 -10.98 dB at fast_cold, noise 6.40 dB at
+the hot slow-HBT corner). A C_SB drawn as the gain stages' 36.5 um unit
+fails the sub-band noise row at every corner in the same sweep, but does
+not fit where C_SB is drawn. The planted fault takes the switch's drain to
+C_SB's top plate instead, which shunts the input node when SB is high and
+fails the sub-band S11 row at every corner (section 8 of the datasheet).
+
+1.30 Two drawings of the core at once
+-------------------------------------
+
+``make iip3`` and ``make crossings`` were started together, and both drew
+the core. The kit's PCell code writes and removes one fixed file in /tmp, so
+one drawing stopped with "No such file or directory:
+'/tmp/via_stack_code_pre.py'". The targets that draw the core are run one
+at a time, as the README says.
+
+1.31 Two drawings of the core at once, again
+--------------------------------------------
+
+The CI run of the sub-band mode ended SIGNOFF FAIL: the base-feed fault's
+build stopped in ``make layout``. The sub-band fault also draws the core,
+and sign-off builds its faults side by side, so the two drawings met the
+clash of 1.30 in /tmp. Running one target at a time does not help inside
+sign-off. The kit's PCell code names the file under ``tempfile.gettempdir()``,
+so the layout script now sets its own temp directory before it loads the
+kit's library and removes it on exit. Six drawings at once, three times
+over, failed in 4 of 18 runs with the old script ("No such file or
+directory: '/tmp/via_stack_code_pre.py'") and in none of 18 with the new.
+
+1.32 EM ports that met no ground
+--------------------------------
+
+The first Palace solve of T2 (a trial at an 8 um mesh, 0.5 to 12 GHz) gave
+an S matrix of unit diagonal and zero coupling: every port saw an open.
+The ports ran from each lead end to the inner edge of the TopMetal1 frame,
+which lay on half microns. gds2palace moves the edges of a polygon with a
+hole to whole microns, so the frame's inner edge moved 0.5 um away and no
+port shared a mesh node with it (the port faces shared 2 nodes with their
+leads and none with the frame). A straight strip in a frame on whole
+microns solved as the short it is (S11 -0.12 dB at 180 degrees). The frame
+of each EM view is now drawn on whole microns and each port reaches it.
+
+1.33 T1 solved with one port reversed
+-------------------------------------
+
+The first ``make em`` gave T1 a coupling of -0.82 (M = -7.3 nH at 1.2 GHz),
+against +0.85 from the layout script's filament estimate, and
+``make coil-models`` refused it as series-aiding ("M = -7.349e-09 H at low
+frequency is not positive"). Both windings run clockwise from their pins to
+the centre joint, so their flux adds. T1's c lead leaves the coil upwards,
+the others downwards, and every port was drawn with direction y. A lumped
+port's direction sets its polarity, so port 1 ran from its lead to the frame
+and the others from the frame to their leads. The drawing now points every
+port from the frame to its lead (-y above the coil). The T1 solve on record
+was not run again: its S-parameters were corrected by negating the row and
+column of port 1, which is the exact effect of the port's polarity, and
+L, Q, self-resonance and DC resistance do not change. The corrected solve
+gives k = +0.82 at 1.2 GHz, and the fit takes it.
+
+1.34 Q1's current read through the lumped coil
+----------------------------------------------
+
+The bias and sparam benches took Q1's current as the input node's DC
+voltage over the lumped L_IN's 45.2 ohm. With the drawn coil's 7.84 ohm in
+its place this read 0.28 mA at typical, where Q1 carried 1.59 mA (12.5 mV
+over 7.84 ohm). Both benches now average Q1's collector current from its
+probe, as the sub-band step bench does. With the lumped coils this reads
+0.798 mA at typical against 0.799 mA before (``signoff sim
+signoff/alfspan.toml bias --corner tt``), and 0.753 mA at the hot
+slow-HBT corner at the least.
+
+1.35 The model bench kept the lumped coils
+-----------------------------------------
+
+In ``signoff/alfspan_em.toml`` the deck benches took the drawn coils' models,
+because signoff puts each configuration's ``[[cell]]`` netlist in place of
+the deck's ``.include cells/coils.spice``. The model bench is a command that
+writes its own deck from ``benches/model.sp``, and it kept that include as it
+stood, so its rows in the EM configuration ran on the lumped coils and gave
+the binding figures. Each configuration now names its coils in ``[vars]
+coils``, the bench passes them as ``meas.model --coils``, and a missing or
+unnamed coil file fails the bench. ``em/swap.py`` writes one coil file a
+place for it. With the drawn coils at typical (``signoff sim
+signoff/alfspan_em.toml model --corner tt``, 2026-12-24) the transistors'
+S21 at 6 GHz is 15.59 dB and the model meets its rows: 0.029 dB at 6 GHz,
+0.065 dB at 2.5 GHz with SB, 62 ns of settling.
+
+The whole EM run (``signoff run signoff/alfspan_em.toml``, 2026-12-24) then
+gave 382.6 ns of model settling at slow_hot and 244.6 ns at the hot slow-HBT
+corner, against 200 ns. The cause is the model's own noise, not its
+settling: the band-average noise figure of 11.5 to 11.7 dB that the model
+bench reads from the transistors' noise run at those corners (the noise
+row's worst in-band figure there is 17.7 dB) sets the model's noise
+density, which moves the 1 ns envelope blocks of the 6 GHz tone by 0.7 %
+rms, and a single block 3.1 % off the final amplitude at 380 ns ends the
+count. At slow_hot the fitted departure of the gain-stage currents is
+below 0.3 % from 150 ns on, and the transistors' currents settle in 74 to
+86 ns. The row stays in ``signoff/pending`` for the EM configuration; the
+binding configuration's worst figure is 66 ns.
+
+2. Buildable coils on this kit
+==============================
+
+The figures of this chapter come from ``make em`` (2026-12-24: Palace on 4
+ranks, order 2, surface conductors, 0.1 to 30 GHz, each coil in a ground
+frame), except the first two inductor2 rows, which come from an EM trial of
+the kit's coil PCells made before this project's coils were drawn (0.5 to
+20 GHz) and not run again here. A coil's own capacitance is
+1 / (omega_r^2 L), with omega_r its self-resonance seen at one end with the
+other grounded and L its value where it is flattest. The amplifier figures
+come from the EM configuration (``signoff run signoff/alfspan_em.toml``)
+and from the one-coil-at-a-time swap (``make coil-swap``), both on the
+extracted core.
+
+2.1 Inductance against self-resonance
+-------------------------------------
+
+===================== =========== ========== =========== =========== ========= ================
+Coil                  Turns       Outer (um) L (nH)      SRF (GHz)   Own (fF)  Source
+===================== =========== ========== =========== =========== ========= ================
+inductor2             3           202        1.73 (1 G)  19.6        33 to 38  EM trial
+inductor2             7           294        12.6 (1 G)  4.4         100 to 104 EM trial
+inductor2, L_IN       7 (w 8.5)   274.9      12.05       3.37        185       ``make em``
+stacked pair, T1      4.875 (w 5) 224.6      8.99/8.77   6.63/6.51   64/68     ``make em``
+stacked pair, T2, T3  1 (w 8)     178        0.37/0.38   none        none      ``make em``
+===================== =========== ========== =========== =========== ========= ================
+
+For inductor2 the product of L and self-resonance stays between about 34
+and 41 GHz nH over these three coils, because the PCell's crossovers put
+neighbouring turns at large voltage differences, so its own capacitance
+grows with its turns. The drawn 12 nH coil resonates lower than the trial's
+12.6 nH one: it was solved in a ground frame, which adds 56 fF from each
+end to ground at 0.1 GHz, and its turns sit 2.1 um apart. A coil that must
+stay inductive with margin to 10 GHz (self-resonance at 15 GHz or above) is
+at most about 2.3 to 2.7 nH as an inductor2.
+
+The stacked transformer does better, about 59 GHz nH for each winding of
+T1, because it has no crossover and its turns in one metal run at small
+voltage differences. Its windings lie one above the other, so part of
+their own capacitance lies between them; the solves do not split it. The same product puts a winding that resonates at
+15 GHz near 3.9 nH. That is an estimate from one drawn pair, not a solve.
+T2 and T3's single turns stay inductive to 30 GHz, with Q of 5.0 at 2 GHz,
+11.8 at 6 and 15.6 at 10 (primary). Their k of 0.49 matches the lumped
+0.5.
+
+2.2 What the drawn coils do to the amplifier
+--------------------------------------------
+
+At typical, with one coil at a time on its drawn model and the others
+lumped (``make coil-swap``), T1 takes S21 from 15.30 to 5.20 dB in
+high-gain mode: its windings turn capacitive at 6.5 GHz, inside the band,
+so the first load loses its peaking. L_IN takes S11 from -10.94 to
+-3.47 dB: its own 185 fF joins the input tank and moves it from 4.5 GHz to
+near 3 GHz. T2 and T3 move S21 by half a dB or less. The rows that each
+coil moves are in the datasheet, section 10.
+
+2.3 What the bounds imply for re-centring
+-----------------------------------------
+
+- L_IN has a lower bound from S11. The match needs omega L_IN of at least
+  about 104 ohm at 4.5 GHz, so L_IN is at least about 3.7 nH for -8 dB and
+  4.8 nH for -10 dB, and it has no upper bound from its self-resonance,
+  since its own capacitance belongs to the tank. By hand, a tank at 4.5 GHz
+  needs 338 fF with 3.7 nH, 261 fF with 4.8 nH and 209 fF with 6 nH. The
+  input node carries about 100 fF today (the lumped 12 nH tunes there), and
+  an inductor2 of 5 to 6 nH would add about 80 to 90 fF of its own by the
+  product above, so an L_IN near 6 nH fills the tank with no capacitor
+  added. A smaller L_IN with a Q of 10 refers more of its loss to the input
+  as noise at 2 GHz, which the noise budget must carry.
+- The noise row at the hot slow-HBT corner has 0.13 dB of margin in the
+  binding configuration (6.37 dB). Every dB of gain lost ahead of the later
+  stages lands on it: with T1 drawn alone the noise figure at typical rises
+  from 4.92 to 10.74 dB as S21 falls by 10 dB, and in the EM configuration
+  the full-band noise figure misses at every corner. A first load re-centred
+  on coils near 2.5 to 3.9 nH needs lower resistors to keep its bandwidth,
+  and so less gain; the noise budget at that corner must be shown with the
+  binding configuration's Q of 10 before the load moves.
+- Q1's bias follows L_IN's DC resistance. QR1's 452 ohm copies ten times
+  the lumped L_IN's 45.2 ohm; the drawn coil has 7.84 ohm, and Q1 runs at
+  1.59 mA at typical with it alone (0.80 mA lumped), and at 1.29 to
+  1.74 mA over the corners of the EM configuration. A re-centred input
+  gives the lumped L_IN the drawn coil's DC resistance, with the rest of
+  its Q = 10 loss in a frequency-dependent element, and sets QR1's resistor
+  from that same figure (78.4 ohm for today's coil).

@@ -10,7 +10,7 @@ the requirements and the plan. Each finding below gives the failing case, its
 severity, the fix (or the reason there is none yet) and the test or run that
 covers it. Figures in sections 2 and 3 are from the first build's schematic
 (estimated wire loads, lumped coils), from ``signoff run
-signoff/alfspan.toml`` at that build. Sections 4 to 7 name their own runs,
+signoff/alfspan.toml`` at that build. Sections 4 to 8 name their own runs,
 and whether a figure comes from the schematic or the extracted core.
 
 2. Findings on the plan
@@ -232,8 +232,11 @@ with estimated loads.
 
 Every bench was run once on the extracted core at the six crossings by
 ``make crossings`` (MOS process with the HBTs, 1.5 V where the crossing
-names no supply). No binding row missed. The table gives the worst figure
-of each row.
+names no supply), on the core before the sub-band switch was drawn. No
+binding row missed. The table gives the worst figure of each row. The
+crossings of the core with the switch drawn, the sub-band rows among them,
+are given in section 4.3 of the datasheet, and no binding or sub-band row
+missed there either.
 
 .. list-table::
    :header-rows: 1
@@ -397,10 +400,11 @@ vcb_low_supply row holds at every run.
 7. Estimates against the extraction
 ===================================
 
-The drawn core measures 374 by 282 um (105,468 um2), and pex gives
-2,708 fF of wiring capacitance (``alfspan_core.wiring_fF`` of ``signoff
-run signoff/alfspan_core.toml``). DRC reports no violation and LVS matches
-67 devices and 16 ports. The table sets the final design's schematic with
+Before the sub-band switch was drawn, the core measured 374 by 282 um
+(105,468 um2), and pex gave 2,708 fF of wiring capacitance
+(``alfspan_core.wiring_fF`` of ``signoff run signoff/alfspan_core.toml``).
+DRC reported no violation and LVS matched 67 devices and 16 ports. The
+comparison below is of that build. The table sets the final design's schematic with
 the estimated loads of D5 (a scratch copy with the estimates put back,
 each bench run by ``signoff sim --schematic``) beside the extracted core of
 ``signoff run signoff/alfspan.toml``, at typical and at the worst corner of
@@ -486,3 +490,180 @@ the extracted run.
 The estimates were close for gain, match and noise, within 0.5 dB. They
 missed the feedback that the drawn wiring adds between output and input,
 which halves K, and about 0.1 dB of compression at fast_cold.
+
+8. Findings on the sub-band mode
+================================
+
+The plan of the sub-band mode (a cap_cmim C_SB switched across L_IN by the
+pin SB) was reviewed before design work by reading and hand calculation.
+The figures in the table come from ``signoff run signoff/alfspan.toml
+--release`` on the extracted core with the switch drawn, unless a finding
+names another run. x.h is the slow-HBT crossing at 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A switch sized for 4 ohm (about 880 um) leaves 0.24 to 0.28 pF of off
+       capacitance in series with C_SB on the input node with SB low, which
+       takes S11 at 10 GHz to about -5 to -7.5 dB and the noise figure at
+       slow_hot to about 6.7 dB.
+     - serious
+     - The switch is sized for its off capacitance: 100 um at 0.45 um, about
+       30 ohm on at typical and 45 ohm at slow_hot. C_SB's bottom plate and
+       the drain wiring sit on the switch side.
+     - The locked rows at every corner with the switch drawn and off. The
+       worst S11 is -10.14 dB (fast_cold, -11.06 before), S21 in high-gain
+       mode 12.01 dB (slow_hot, 12.17 before) and the noise figure 6.40 dB
+       (slow_hot, 6.13 before). pex gives the switch node 17.8 fF of wiring
+       and the input node 96.2 fF (68.8 fF to ground, 93.1 fF before). An ac
+       run of the switch's extracted devices and wiring, outside the
+       project, leaves 40.5 to 44.2 fF in series on the input node (fast_cold
+       to slow_hot), against the 0.1 pF budget.
+   * - B2
+     - The full band leaves 0.14 dB of noise margin at x.h, and a 0.8 pF
+       C_SB behind the switch takes the sub-band figure to about 6.7 dB.
+     - serious
+     - C_SB was chosen at x.h and slow_hot first: 0.22 pF, the largest that
+       kept both noise rows below 6.45 dB in a sweep of seven sizes (design
+       notes 1.24).
+     - noise_figure_subband at every corner, with each device's share at
+       2 and 3 GHz printed by the noise bench. Worst 6.44 dB at x.h, at
+       2 GHz. There Q1 carries 39 % of the added noise and R3a 23 %, and
+       the switch with C_SB and its hold resistor 0.5 % (1.1 % at 3 GHz).
+   * - B3
+     - A switch node biased at VCC dumps 1.17 pC into Q1's emitter on an SB
+       edge and recharges with about 90 ns.
+     - minor
+     - The switch node is held at ground by 20 kohm of rppd, and the gate is
+       fed through 10 kohm.
+     - The own row subband_settling (bench sbstep) at every corner: Q1's
+       current moves by 1.5 to 3.1 % on the SB rising edge and 0.4 to
+       0.95 % on the falling one, and is within 0.0003 % of its final value
+       200 ns after either edge.
+   * - B4
+     - A new port breaks every bench, the tone measurement is fixed at
+       6 GHz, the model's fit would see the 2.5 GHz check point, and an
+       undriven SB floats the gate.
+     - minor
+     - Every bench drives SB low through 1 kohm unless it measures the
+       sub-band. The tone measurement takes its frequency from the deck's
+       source, the model's sub-band fit leaves out 2.25 to 2.75 GHz, and a
+       100 kohm rppd pulls SB low inside the core.
+     - The unit tests of the tone measurement at 2.5 and 6 GHz, those of
+       the model's fit window, and the own row model_s21_subband at every
+       corner.
+   * - B5
+     - One pole on a node of about 30 ohm filters little: about 2 dB at
+       6 GHz at typical and 3 dB at 10 GHz at fast_cold.
+     - minor
+     - The attenuation is printed at every corner and stated as it is. No
+       second switched element was added.
+     - The sparam bench's attenuation at 4, 6 and 10 GHz at every corner
+       and the stretch row attenuation_stretch at typical, missed at
+       2.64 dB against 6 dB. At the fast corners the full band rises with
+       frequency, and S21 at 10 GHz with SB stands above the sub-band's
+       lowest (-1.06 dB at fast_cold).
+
+The review did not check Q1's stability with C_SB on its emitter (the
+sub-band stability rows hold, K at least 22.3 and delta at most 0.938),
+sub-band S11 at the wcs capacitor corners (-11.69 dB at slow_cold), the
+2.5 GHz compression row at the corners (0.62 dB at the most, slow_cold),
+the drawn switch's DRC and LVS (clean in ``signoff run
+signoff/alfspan_core.toml``), and the CI time of the added runs.
+
+9. Findings on the coil plan
+============================
+
+A first plan to re-centre the amplifier at once on coils of at most about
+2.5 nH was reviewed by reading and hand calculation, with the report of an
+EM trial of the kit's coil PCells. The plan now draws every coil at the
+design's present values and solves it first, and leaves the re-centring to
+a later step with a review of its own. The coil figures come from ``make
+em`` (2026-12-24) and the fit from ``make coil-models``; the amplifier
+figures come from ``signoff run signoff/alfspan_em.toml`` (the EM
+configuration) and ``make coil-swap`` at typical, on the extracted core.
+The bounds that follow for re-centring are in the design notes, chapter 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The kit's centre-tapped inductor3 couples its halves with the wrong
+       sign: current into both outer ends towards the tap cancels, so the
+       drawn pair is T1 coupled series-aiding, which fails the network
+       against its prototype by 9 to 13 dB.
+     - serious
+     - Every pair is a two-winding transformer of the project's own
+       drawing (``layout/coils.py``, TopMetal2 over TopMetal1), wound so
+       that both windings run the same way from their pins to the joint.
+       The model generator refuses a pair whose T-equivalent tap inductance
+       is negative.
+     - The EM solves give k = +0.82 for T1 (1.2 GHz, +0.84 at 2 GHz) and
+       +0.49 for T2 and T3. The first T1 solve read -0.82 and the fit
+       refused it, which showed a port drawn the wrong way round (design
+       notes, 1.33). The unit test of the fit refuses a pair of the wrong
+       sign. prototype_match runs in the EM configuration at every corner
+       and misses there (11.43 dB at the worst) because of T1's
+       self-resonance, not its sign.
+   * - E2
+     - S11 cannot meet -8 dB with L_IN of 2 to 3 nH: the match needs
+       omega L_IN of at least 104 ohm at 4.5 GHz, so at least 3.7 nH
+       (4.8 nH for -10 dB).
+     - serious
+     - L_IN is not bounded by its self-resonance, since its own capacitance
+       joins the input tank; it stays at 12 nH here and is re-centred
+       later with its own capacitance counted.
+     - The S11 rows in both configurations. In the EM configuration the
+       drawn 12 nH L_IN (185 fF of its own, self-resonance 3.37 GHz) gives
+       S11 of -3.15 dB at the worst corner, and -3.47 dB at typical with
+       L_IN alone drawn; these rows stand in the list of open items.
+   * - E3
+     - Lower loads lose the noise row at the hot slow-HBT corner, which has
+       0.13 dB of margin: by hand 7.0 to 7.8 dB with loads of 160 to
+       200 ohm.
+     - serious
+     - No load moves in this step. The re-centring budgets every noise term
+       at that corner with the binding configuration's Q of 10 first.
+     - The noise rows at every corner in both configurations. With T1
+       drawn alone the noise figure at typical rises from 4.92 to
+       10.74 dB as S21 falls by 10 dB, which shows the later stages'
+       share the finding names.
+   * - E4
+     - Q1's bias follows L_IN's DC resistance: QR1's 452 ohm copies the
+       lumped coil's 45.2 ohm, and a drawn coil has far less.
+     - serious
+     - Each fitted model is pinned to its coil's DC resistance from the
+       layout (7.84 ohm for L_IN). The bias and sparam benches read Q1's
+       current from its collector, not from the drop across the lumped
+       coil (design notes, 1.34).
+     - q1_bias_blocked at every corner in the EM configuration: 1.29 to
+       1.74 mA against 0.72 to 0.88 mA, 1.59 mA at typical with L_IN alone
+       drawn; in the list of open items.
+   * - E5
+     - Lumped coils at their low-frequency values leave out their own
+       capacitance, so a design tuned in one configuration fails or
+       over-peaks in the other.
+     - serious
+     - Nothing is re-tuned in this step; the EM configuration records the
+       shift, and the re-centring gives both configurations each coil's
+       own capacitance.
+     - The EM configuration's rows at every corner beside the binding ones
+       (datasheet, section 10) and the one-coil-at-a-time table at
+       typical.
+
+Not checked here: the T2 and T3 sizes that a re-centred design needs, the
+pads' EM view, and the solver's conductor loss against a measured coil
+(surface conductors read Q high, by the solver's authors' account).

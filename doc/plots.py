@@ -38,7 +38,13 @@ CORNERS = {
     "slowhbt_fastrc_hot":  "#9ccc65",
 }
 
-MODE_NAMES = {"hg": "high-gain", "lp": "low-power"}
+MODE_NAMES = {"hg": "high-gain", "lp": "low-power", "hgsb": "high-gain with SB", "lpsb": "low-power with SB"}
+MODE_STYLES = {
+    "hg":   {"color": "black", "linestyle": "-"},
+    "lp":   {"color": "black", "linestyle": "--"},
+    "hgsb": {"color": "#b22222", "linestyle": "-"},
+    "lpsb": {"color": "#b22222", "linestyle": "--"},
+}
 
 S21_FLOOR_DB     = {"hg": 11, "lp": 5}
 S11_CEILING_DB   = -8
@@ -48,6 +54,8 @@ TONE_DBM         = -22
 
 SPAN_GHZ         = (0.1, 30)
 BAND_GHZ         = (2, 10)
+SUB_BAND_GHZ     = (2, 3)
+SUB_SPAN_GHZ     = (0.5, 15)
 MODEL_DBM        = (-40, -10)
 RISE_WINDOW_NS   = (280, 520)
 FALL_WINDOW_NS   = (780, 1020)
@@ -144,7 +152,7 @@ def db(values):
 
 def plot_sparam(networks, row, column, name, title, limits, limit_name, ylim):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    for axis, mode in zip(axes, ("hg", "lp")):
+    for axis, mode in zip(axes, sparam.FULL_BAND_MODES):
         axis.axvspan(*BAND_GHZ, color="0.92", linewidth=0)
         for corner, modes in networks.items():
             network = modes[mode]
@@ -168,6 +176,27 @@ def plot_s_parameters(runs):
     plot_sparam(networks, 1, 0, "s21.png", "|S21|", S21_FLOOR_DB, "floor", (-30, 25))
     ceiling = {mode: S11_CEILING_DB for mode in sparam.MODES}
     plot_sparam(networks, 0, 0, "s11.png", "|S11|", ceiling, "ceiling", (-35, 0))
+
+
+def plot_sub_band(folder):
+    """S21 and S11 at tt in the four combinations of LP and SB."""
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+    for axis, (row, column, title, ylim) in zip(axes, ((1, 0, "|S21|", (-10, 25)), (0, 0, "|S11|", (-35, 0)))):
+        axis.axvspan(*BAND_GHZ, color="0.94", linewidth=0)
+        axis.axvspan(*SUB_BAND_GHZ, color="0.85", linewidth=0)
+        for mode in sparam.MODES:
+            network = sparam.read_mode(folder, mode)
+            axis.plot(network.f / 1e9, db(network.s[:, row, column]), linewidth=1.0, **MODE_STYLES[mode])
+        axis.set_xlim(*SUB_SPAN_GHZ)
+        axis.set_ylim(*ylim)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel(f"{title} (dB)")
+        style(axis)
+    figure.suptitle("Extracted core at tt in each mode, 2 to 3 GHz shaded dark, 2 to 10 GHz light", fontsize=9)
+    handles = [Line2D([], [], linewidth=1.0, **MODE_STYLES[mode]) for mode in sparam.MODES]
+    figure.legend(handles, [MODE_NAMES[mode] for mode in sparam.MODES], loc="lower center", ncol=4,
+                  fontsize=7, frameon=False, handlelength=2.4, columnspacing=1.2)
+    save(figure, "subband.png", 1)
 
 # ------------------------------------------------------------------------------
 # Noise figure
@@ -204,7 +233,8 @@ def tone_drop_db(folder):
     frequency, ac = read_table(ac_path, complex_data=True)
     time, tran = read_table(tran_path)
     figures = tone.tone_figures(frequency, vector(ac, "v(rfout)", ac_path), time,
-                                vector(tran, "v(src)", tran_path), vector(tran, "v(rfout)", tran_path))
+                                vector(tran, "v(src)", tran_path), vector(tran, "v(rfout)", tran_path),
+                                tone.tone_frequency(frequency))
     return figures["gain_ss_db"] - figures["gain_tone_db"]
 
 
@@ -346,6 +376,7 @@ def main(argv):
     }
 
     plot_s_parameters(runs["sparam"])
+    plot_sub_band(runs["sparam"]["tt"])
     plot_noise(runs["noise"])
     plot_compression(runs["compress"])
     plot_settling(runs["settle"])

@@ -3,9 +3,18 @@
 # alfspan_core.py : layout of the alfspan core from the kit's PCells
 # ==============================================================================
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell code writes and removes a preprocessed module under the temp
+# directory by a fixed name, so two drawings at once would clash. Each drawing
+# gets its own temp directory (design notes 1.31).
+tempfile.tempdir = tempfile.mkdtemp(prefix="alfspan_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 sys.path[:0] = [f"{KIT}/libs.tech/klayout/python",
@@ -91,6 +100,12 @@ SIZES = {
     "XCS2":        ("cmim",   dict(w=57.7,   l=57.7)),
     "XCS3":        ("cmim",   dict(w=57.7,   l=57.7)),
     "XCS4":        ("cmim",   dict(w=57.7,   l=57.7)),
+    # sub-band switch
+    "XSB.XCSB":    ("cmim",   dict(w=12.0,   l=12.0)),
+    "XSB.XMSW":    ("nmos",   dict(w=100.0,  l=0.45, ng=10)),
+    "XSB.XRG":     ("rppd",   dict(w=1.0,    l=38.4)),
+    "XSB.XRPD":    ("rppd",   dict(w=0.5,    l=194.0)),
+    "XSB.XRSW":    ("rppd",   dict(w=0.5,    l=38.6)),
 }
 
 # ------------------------------------------------------------------------------
@@ -347,7 +362,7 @@ def mos_row(d, x, y, model, length, finger, gates, strips, tracks, bus, reach=1.
     (y range relative to the row), and a via on each of its strips."""
     count = len(gates)
     pitch = length + MOS_PITCH
-    kind = "pmosHV" if model == "sg13_hv_pmos" else "nmos"
+    kind = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}.get(model, "nmos")
     cell = d.pcell(kind, model=model, w=microns(finger * count), ws=microns(finger), l=microns(length), ng=count)
     d.place(cell, x, y)
     right = x + count * pitch + 0.30
@@ -620,6 +635,70 @@ def input_stage(d, x_in, x_q):
     node = d.box("Metal4", channel + 0.3, TOP_C - 10.0, channel + 1.5, foot.top)
 
     return Terminals(db.DBox(0.0, TOP_C, channel + 11.0, EDGE_TOP), pins=pins, vr=vr, d=node, vss=ground)
+
+
+# ------------------------------------------------------------------------------
+# Sub-band switch in the corner above the input MIMs
+# ------------------------------------------------------------------------------
+
+def subband(d, x0, y0, inlet, ground):
+    """Resistors and the switch stand on one tie row at y0, with C_SB above the
+    switch's right end and its top plate reaching across to the in strip."""
+    y = y0 + 2.4
+
+    # substrate tie, returned to the bleed resistor's ground line
+    tied = tie(d, x0 + 3.0, y0, 37.0)
+    d.stack("Metal1", "Metal4", x0 + 3.0, y0, x0 + 4.2, y0 + TIE_WIDTH)
+    d.box("Metal4", x0 + 3.0, ground.top - 1.2, x0 + 4.2, y0 + TIE_WIDTH)
+    d.box("Metal3", ground.left, ground.top - 1.2, x0 + 4.2, ground.top)
+    d.stack("Metal3", "Metal4", x0 + 3.0, ground.top - 1.2, x0 + 4.2, ground.top)
+
+    # pin pull-down and gate feed, both ends at the bottom
+    pull = resistor(d, "XSB.XRPD", x0 + 3.0, y, segments=8)
+    foot = pull["b"]
+    d.box("Metal1", foot.left, tied.bottom, foot.right, foot.top)
+    feed = resistor(d, "XSB.XRG", x0 + 17.0, y, segments=2)
+
+    # sb from the left edge to both resistors
+    start, end = head_pad(d, pull["a"]), head_pad(d, feed["a"])
+    d.box("Metal2", x0, start.bottom, end.right, start.top)
+    pin = d.stack("Metal2", "TopMetal1", x0, start.bottom - 0.5, x0 + 1.8, start.bottom + 1.3)
+
+    # switch, drains on a Metal2 track and sources on the bus down to the tie
+    size = SIZES["XSB.XMSW"][1]
+    fingers = size["ng"]
+    switch = mos_row(d, x0 + 23.0, y + 1.0, "sg13_hv_nmos", size["l"], size["w"] / fingers, ["g"] * fingers,
+                     ["vss", "sw"] * (fingers // 2) + ["vss"], {"sw": (1.0, 6.0)}, "vss")
+    bus = switch["vss"][0]
+    d.box("Metal1", bus.right - 0.2, bus.bottom, bus.right + 1.0, bus.top)
+    d.box("Metal1", bus.right + 0.4, tied.bottom, bus.right + 1.0, bus.top)
+    outline = switch.outline
+    d.box("ThickGateOx", outline.left - 0.6, outline.bottom - 0.4, outline.right + 0.6, outline.top + 0.6)
+
+    # gate bar from the feed
+    gate = switch["g"][0]
+    d.box("Metal1", gate.left, gate.bottom - 0.4, gate.left + 1.2, gate.top)
+    d.cuts("Metal1", gate.left, gate.bottom - 0.4, gate.left + 1.2, gate.top)
+    tail = head_pad(d, feed["b"])
+    d.box("Metal2", tail.left, tail.bottom, gate.left + 1.2, tail.top)
+    d.box("Metal2", gate.left, tail.bottom, gate.left + 1.2, gate.top)
+
+    # switch node: drain track out to its pull-down and up to C_SB's bottom plate
+    hold = resistor(d, "XSB.XRSW", x0 + 33.4, y, segments=2)
+    foot = hold["a"]
+    d.box("Metal1", foot.left, tied.bottom, foot.right, foot.top)
+    track = switch["sw"][0]
+    head = head_pad(d, hold["b"])
+    d.box("Metal2", track.right - 1.0, track.bottom, x0 + 39.0, track.top)
+    d.box("Metal2", head.left, head.bottom, head.right, track.top)
+    cap = mim_plate(d, "XSB.XCSB", x0 + 36.2, EDGE_TOP - 0.4 - plate_size("XSB.XCSB"))
+    d.stack("Metal2", "Metal5", x0 + 37.0, track.bottom, x0 + 39.0, track.top)
+    d.box("Metal5", x0 + 37.0, track.bottom, x0 + 39.0, cap["bottom"].bottom + 0.6)
+
+    # top plate across to the in strip on TopMetal1
+    d.box("TopMetal1", cap["top"].right - 1.0, cap["top"].bottom + 1.0, inlet[0] + 1.0, cap["top"].top - 1.0)
+
+    return Terminals(db.DBox(x0, y0, cap["bottom"].right, cap["bottom"].top), sb=pin)
 
 
 # ------------------------------------------------------------------------------
@@ -993,6 +1072,10 @@ def core(path):
     third = gain_stage(d, "XG3", "XBIAS.XQR3", "XBIAS.XRN3", "XBIAS.XRE3", X_G3)
     last = buffer_stage(d, X_B, strap)
 
+    # sub-band switch in the corner above the input MIMs
+    switch = subband(d, 0.0, TOP_A + 1.6, first["pins"]["in"], first["vss"])
+    pins["sb"] = switch["sb"]
+
     # damper of T1's series resonance, from c1 to n1 under the x1 pin
     damper = resistor_across(d, "XRDC", X_Q1 + 57.0, EDGE_TOP - 2.5)
     c1, n1 = first["pins"]["c1"], second["pins"]["n"]
@@ -1153,7 +1236,7 @@ def core(path):
     d.pin("rfin", "TopMetal1", box.left, box.bottom, box.right, box.top)
     box = last["pins"]["out"]
     d.pin("out", "TopMetal1", box.left, box.bottom, box.right, box.top)
-    for net in ("iref", "lp"):
+    for net in ("iref", "lp", "sb"):
         box = pins[net]
         d.pin(net, "TopMetal1", box.left, box.bottom, box.right, box.top)
     for net in ("vss", "vcc"):

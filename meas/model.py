@@ -20,10 +20,14 @@ ROOT = Path(__file__).resolve().parents[1]
 
 DECK         = ROOT / "benches" / "model.sp"
 CORE_INCLUDE = ".include cells/alfspan_core.spice"
+COIL_INCLUDE = ".include cells/coils.spice"
 MODEL_FILES  = [ROOT / "model" / "alfspan.sv", ROOT / "model" / "alfspan_tone.sv"]
 MODES        = ("hg", "lp")
+SB_MODES     = ("hgsb", "lpsb")
 
 TONE_HZ     = 6e9
+SB_TONE_HZ  = 2.5e9
+SUB_BAND    = (2e9, 3e9)
 SAMPLE_S    = 1 / 120e9
 TAPS        = 96
 FIT_BAND    = (1e9, 30e9)
@@ -55,12 +59,12 @@ def response(taps, frequency, sample_s=SAMPLE_S):
     return np.exp(-2j * np.pi * np.outer(frequency, delays)) @ taps
 
 
-def fit_points(frequency):
+def fit_points(frequency, check_hz=TONE_HZ):
     """Points the band fit may use: FIT_BAND less a window around the check tone."""
-    return (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1]) & (np.abs(frequency - TONE_HZ) > EXCLUDE_HZ)
+    return (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1]) & (np.abs(frequency - check_hz) > EXCLUDE_HZ)
 
 
-def fit_taps(frequency, s21, taps=TAPS, sample_s=SAMPLE_S):
+def fit_taps(frequency, s21, taps=TAPS, sample_s=SAMPLE_S, check_hz=TONE_HZ):
     """Least-squares FIR fit of S21, weighted to the band, with no DC gain.
 
     Outside the band the response is held loosely, and a small ridge keeps
@@ -68,7 +72,7 @@ def fit_taps(frequency, s21, taps=TAPS, sample_s=SAMPLE_S):
     """
     frequency = np.asarray(frequency, dtype=float)
     s21 = np.asarray(s21, dtype=complex)
-    use = fit_points(frequency)
+    use = fit_points(frequency, check_hz)
     in_band = (frequency >= GAIN_BAND[0]) & (frequency <= GAIN_BAND[1])
     if np.count_nonzero(use & in_band) < taps // 4:
         raise MeasurementError(f"{np.count_nonzero(use & in_band)} fit points in the band, "
@@ -84,10 +88,12 @@ def fit_taps(frequency, s21, taps=TAPS, sample_s=SAMPLE_S):
     return np.linalg.lstsq(matrix, rhs, rcond=None)[0]
 
 
-def fit_error_db(frequency, s21, taps):
+def fit_error_db(frequency, s21, taps, band=GAIN_BAND):
     """Largest and rms magnitude error of the fit over the band."""
-    band = (frequency >= GAIN_BAND[0]) & (frequency <= GAIN_BAND[1])
-    error = 20 * np.log10(np.abs(response(taps, frequency[band])) / np.abs(s21[band]))
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not inside.any():
+        raise MeasurementError(f"no point from {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz to check the fit")
+    error = 20 * np.log10(np.abs(response(taps, frequency[inside])) / np.abs(s21[inside]))
     return np.max(np.abs(error)), np.sqrt(np.mean(error ** 2))
 
 # ------------------------------------------------------------------------------
@@ -95,21 +101,22 @@ def fit_error_db(frequency, s21, taps):
 # ------------------------------------------------------------------------------
 
 
-def noise_density(frequency, inoise):
+def noise_density(frequency, inoise, band=GAIN_BAND):
     """Input-referred density (V/sqrt(Hz)) of the incident wave, band average.
 
     inoise is referred to the source's open-circuit voltage, which is twice
     the incident wave, so its power is divided by four.
     """
     try:
-        band = sparam.in_band(frequency, GAIN_BAND)
+        inside = sparam.in_band(frequency, band)
     except MeasurementError as error:
         raise MeasurementError(f"noise run: {error}") from None
-    if np.count_nonzero(band) < 3:
-        raise MeasurementError("the noise run has fewer than 3 points from 2 to 10 GHz")
-    if np.any(inoise[band] <= 0):
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"the noise run has fewer than 3 points from {band[0] / 1e9:g} "
+                               f"to {band[1] / 1e9:g} GHz")
+    if np.any(inoise[inside] <= 0):
         raise MeasurementError("the noise run holds a non-positive density")
-    return np.sqrt(np.mean(inoise[band]) / 4)
+    return np.sqrt(np.mean(inoise[inside]) / 4)
 
 
 def noise_figure_db(density):
@@ -127,10 +134,10 @@ def cubic_term(gain_ratio, amplitude):
     return 4 * (1 - gain_ratio) / (3 * amplitude ** 2)
 
 
-def tone_run(frequency, vout_ac, time, vsrc, vout):
+def tone_run(frequency, vout_ac, time, vsrc, vout, tone_hz=TONE_HZ):
     """Incident amplitude and gain ratio of one tone run."""
-    figures = tone.tone_figures(frequency, vout_ac, time, vsrc, vout)
-    grid = tone.window_grid(time)
+    figures = tone.tone_figures(frequency, vout_ac, time, vsrc, vout, tone_hz)
+    grid = tone.window_grid(time, tone_hz)
     amplitude = abs(tone.component(np.interp(grid, time, vsrc), 1)) / 2
     ratio = 10 ** ((figures["gain_tone_db"] - figures["gain_ss_db"]) / 20)
     return amplitude, ratio
@@ -233,12 +240,12 @@ def read_operating(log_text):
 def parameter_text(params):
     lines = [f"sample_ps     {SAMPLE_S * 1e12:.9f}",
              f"taps          {len(params['gain_hg'])}"]
-    for mode in MODES:
-        lines.append(f"gain_{mode}       " + " ".join(f"{tap:.9e}" for tap in params[f"gain_{mode}"]))
-    for mode in MODES:
-        lines.append(f"noise_{mode}      {params[f'noise_{mode}']:.9e}")
-    for mode in MODES:
-        lines.append(f"cubic_{mode}      {params[f'cubic_{mode}']:.9e}")
+    for mode in MODES + SB_MODES:
+        lines.append(f"{'gain_' + mode:<14}" + " ".join(f"{tap:.9e}" for tap in params[f"gain_{mode}"]))
+    for mode in MODES + SB_MODES:
+        lines.append(f"{'noise_' + mode:<14}{params[f'noise_{mode}']:.9e}")
+    for mode in MODES + SB_MODES:
+        lines.append(f"{'cubic_' + mode:<14}{params[f'cubic_{mode}']:.9e}")
     for edge in ("down", "up"):
         pairs = " ".join(f"{tau * 1e9:.6g} {weight:.9e}" for tau, weight in zip(SETTLE_TAUS_S, params[f"settle_{edge}"]))
         lines.append(f"settle_{edge}   {len(SETTLE_TAUS_S)} {pairs}")
@@ -249,22 +256,28 @@ def parameter_text(params):
 # ------------------------------------------------------------------------------
 
 
-def read_model_output(path):
+def read_model_table(path):
+    """Time, rfout, lp and sb of the tone driver's table."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: file not found")
     with open(path) as handle:
         header = handle.readline().split()
-        if header != ["time_ps", "rfout", "lp"]:
+        if header != ["time_ps", "rfout", "lp", "sb"]:
             raise MeasurementError(f"{path}: unexpected header {' '.join(header)}")
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasurementError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 3:
+    if data.shape[0] < 2 or data.shape[1] != 4:
         raise MeasurementError(f"{path}: no data rows")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
-    return data[:, 0] * 1e-12, data[:, 1], data[:, 2]
+    return data[:, 0] * 1e-12, data[:, 1], data[:, 2], data[:, 3]
+
+
+def read_model_output(path):
+    """Time, rfout and lp of the tone driver's table."""
+    return read_model_table(path)[:3]
 
 
 def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
@@ -282,11 +295,12 @@ def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
     return np.hypot(sine, cosine)
 
 
-def envelope(time, signal, start, stop, block=ENVELOPE_S):
+def envelope(time, signal, start, stop, block=ENVELOPE_S, frequency=TONE_HZ):
     """Tone amplitude in consecutive blocks; returns block centres and amplitudes."""
     count = int(np.floor((stop - start) / block + 1e-9))
     starts = start + block * np.arange(count)
-    return starts + block / 2, np.array([tone_amplitude(time, signal, begin, begin + block) for begin in starts])
+    return starts + block / 2, np.array([tone_amplitude(time, signal, begin, begin + block, frequency)
+                                         for begin in starts])
 
 
 def amplitude_settling(centres, amplitude, edge, stop, share=SETTLE_SHARE):
@@ -341,6 +355,30 @@ def model_figures(time, rfout, lp, amplitude, down, up, stop):
     return gain, settle_down, settle_up
 
 
+def sub_band_figures(time, rfout, lp, sb, amplitude, down, stop, frequency=SB_TONE_HZ):
+    """Gains and settling of the model's SB run.
+
+    High-gain mode is read before the LP rise, low-power mode at the end.
+    """
+    step = np.median(np.diff(time))
+    if np.any(np.asarray(sb) < 0.5):
+        raise MeasurementError("sb is not high throughout the model's SB record")
+    high = np.flatnonzero(np.asarray(lp) > 0.5)
+    if len(high) == 0:
+        raise MeasurementError("lp never rises in the model's SB record")
+    if abs(time[high[0]] - down) > 2 * step:
+        raise MeasurementError(f"lp's rise is at {time[high[0]]:g} s in the model's SB record, not at {down:g} s")
+    if np.any(np.asarray(lp[high[0]:]) < 0.5):
+        raise MeasurementError("lp falls again in the model's SB record")
+
+    gain = {
+        "hgsb": tone_amplitude(time, rfout, down - GAIN_WINDOW_S, down, frequency) / amplitude,
+        "lpsb": tone_amplitude(time, rfout, stop - GAIN_WINDOW_S, stop, frequency) / amplitude,
+    }
+    centres, amplitude_values = envelope(time, rfout, ENVELOPE_S, stop, frequency=frequency)
+    return gain, amplitude_settling(centres, amplitude_values, down, stop)
+
+
 def model_window(params):
     """Phase length that holds twice the slower edge's settling to 1% of its step."""
     elapsed = np.linspace(0, 20 * SETTLE_TAUS_S[-1], 20001)
@@ -368,16 +406,30 @@ def run_model(folder, params):
     stop = up + window
     run(["vvp", "-n", "model.vvp", "+params=model_params.txt", "+out=model_out.txt",
          f"+amp={MODEL_AMPLITUDE:g}", f"+freq={TONE_HZ:g}", f"+down_ns={down * 1e9:g}",
-         f"+up_ns={up * 1e9:g}", f"+stop_ns={stop * 1e9:g}", "+seed=1"], folder, "vvp.log")
-    time, rfout, lp = read_model_output(os.path.join(folder, "model_out.txt"))
+         f"+up_ns={up * 1e9:g}", f"+stop_ns={stop * 1e9:g}", "+sb=0", "+seed=1"], folder, "vvp.log")
+    time, rfout, lp, sb = read_model_table(os.path.join(folder, "model_out.txt"))
+    if np.any(sb > 0.5):
+        raise MeasurementError("sb is high in the model's full-band record")
     return model_figures(time, rfout, lp, MODEL_AMPLITUDE, down, up, stop)
+
+
+def run_model_sub_band(folder, params):
+    """The model with SB high and a 2.5 GHz tone through one LP rise, built by run_model."""
+    down = MODEL_START_S
+    stop = down + model_window(params)
+    run(["vvp", "-n", "model.vvp", "+params=model_params.txt", "+out=model_sb_out.txt",
+         f"+amp={MODEL_AMPLITUDE:g}", f"+freq={SB_TONE_HZ:g}", f"+down_ns={down * 1e9:g}",
+         f"+stop_ns={stop * 1e9:g}", "+sb=1", "+seed=1"], folder, "vvp_sb.log")
+    time, rfout, lp, sb = read_model_table(os.path.join(folder, "model_sb_out.txt"))
+    return sub_band_figures(time, rfout, lp, sb, MODEL_AMPLITUDE, down, stop)
 
 # ------------------------------------------------------------------------------
 # Transistor runs
 # ------------------------------------------------------------------------------
 
 
-def write_deck(folder):
+def write_deck(folder, coils):
+    """The bench deck on the signoff run's core, with the given coil file in the coils' places."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -385,7 +437,12 @@ def write_deck(folder):
     text = DECK.read_text()
     if CORE_INCLUDE not in text:
         raise MeasurementError(f"{DECK} has no line {CORE_INCLUDE}")
+    if COIL_INCLUDE not in text:
+        raise MeasurementError(f"{DECK} has no line {COIL_INCLUDE}")
+    if not (ROOT / coils).is_file():
+        raise MeasurementError(f"{coils}: file not found")
     text = text.replace(CORE_INCLUDE, f".include {header}\n.include {netlist}")
+    text = text.replace(COIL_INCLUDE, f".include {ROOT / coils}")
     text = text.replace(".include cells/", f".include {ROOT}/cells/")
     Path(folder, "model.sp").write_text(text)
 
@@ -396,8 +453,8 @@ def write_deck(folder):
     shutil.copy(kit, Path(folder, ".spiceinit"))
 
 
-def simulate(folder):
-    write_deck(folder)
+def simulate(folder, coils):
+    write_deck(folder, coils)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     text = run(["ngspice", "-b", "model.sp"], folder, "model_spice.log", env)
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
@@ -406,30 +463,63 @@ def simulate(folder):
     return text
 
 
+def fit_mode(folder, mode, spot_file, check_hz, band):
+    """Taps and their error over the band, the check point's response and the noise density of one mode."""
+    ac_path = os.path.join(folder, f"model_ac_{mode}.txt")
+    frequency, ac = read_table(ac_path, complex_data=True)
+    s21 = 2 * vector(ac, "v(rfout)", ac_path)
+    taps = fit_taps(frequency, s21, check_hz=check_hz)
+    errors = fit_error_db(frequency, s21, taps, band)
+
+    spot_path = os.path.join(folder, spot_file)
+    spot_frequency, spot = read_table(spot_path, complex_data=True)
+
+    noise_path = os.path.join(folder, f"model_noise_{mode}.txt")
+    noise_frequency, noise = read_table(noise_path)
+    density = noise_density(noise_frequency, vector(noise, "inoise_spectrum", noise_path), band)
+    return taps, errors, (spot_frequency, vector(spot, "v(rfout)", spot_path)), density
+
+
+def fit_sub_band(folder, params, record):
+    """Taps and noise of both SB modes and the cubic term of high-gain mode with SB.
+
+    The taps leave out the window around the 2.5 GHz check and are judged
+    over the sub-band. The bench runs no tone in low-power mode with SB, to
+    keep it short, so that mode takes the full band's cubic term.
+    """
+    spots = {}
+    for mode in SB_MODES:
+        taps, errors, spots[mode], params[f"noise_{mode}"] = fit_mode(
+            folder, mode, f"model_ac2g5_{mode}.txt", SB_TONE_HZ, SUB_BAND)
+        params[f"gain_{mode}"] = taps
+        record[f"fit_{mode}_max_db"], record[f"fit_{mode}_rms_db"] = errors
+        record[f"s21_{mode}_2g5_db"] = tone.ss_gain_db(*spots[mode], SB_TONE_HZ)
+
+    tran_path = os.path.join(folder, "model_tone_hgsb.txt")
+    time, tran = read_table(tran_path)
+    amplitude, ratio = tone_run(*spots["hgsb"], time, vector(tran, "v(src)", tran_path),
+                                vector(tran, "v(rfout)", tran_path), SB_TONE_HZ)
+    params["cubic_hgsb"] = cubic_term(ratio, amplitude)
+    params["cubic_lpsb"] = params["cubic_lp"]
+
+
 def fit_parameters(folder, log_text):
     params = {}
     record = {}
     for mode in MODES:
-        ac_path = os.path.join(folder, f"model_ac_{mode}.txt")
-        frequency, ac = read_table(ac_path, complex_data=True)
-        s21 = 2 * vector(ac, "v(rfout)", ac_path)
-        taps = fit_taps(frequency, s21)
+        taps, errors, spot, params[f"noise_{mode}"] = fit_mode(
+            folder, mode, f"model_ac6_{mode}.txt", TONE_HZ, GAIN_BAND)
         params[f"gain_{mode}"] = taps
-        record[f"fit_{mode}_max_db"], record[f"fit_{mode}_rms_db"] = fit_error_db(frequency, s21, taps)
-
-        spot_path = os.path.join(folder, f"model_ac6_{mode}.txt")
-        spot_frequency, spot = read_table(spot_path, complex_data=True)
-        record[f"s21_{mode}_6g_db"] = tone.ss_gain_db(spot_frequency, vector(spot, "v(rfout)", spot_path))
-
-        noise_path = os.path.join(folder, f"model_noise_{mode}.txt")
-        noise_frequency, noise = read_table(noise_path)
-        params[f"noise_{mode}"] = noise_density(noise_frequency, vector(noise, "inoise_spectrum", noise_path))
+        record[f"fit_{mode}_max_db"], record[f"fit_{mode}_rms_db"] = errors
+        record[f"s21_{mode}_6g_db"] = tone.ss_gain_db(*spot, TONE_HZ)
 
         tran_path = os.path.join(folder, f"model_tone_{mode}.txt")
         time, tran = read_table(tran_path)
-        amplitude, ratio = tone_run(spot_frequency, vector(spot, "v(rfout)", spot_path), time,
-                                    vector(tran, "v(src)", tran_path), vector(tran, "v(rfout)", tran_path))
+        amplitude, ratio = tone_run(*spot, time, vector(tran, "v(src)", tran_path),
+                                    vector(tran, "v(rfout)", tran_path), TONE_HZ)
         params[f"cubic_{mode}"] = cubic_term(ratio, amplitude)
+
+    fit_sub_band(folder, params, record)
 
     settle_path = os.path.join(folder, "model_settle.txt")
     time, vectors = read_table(settle_path)
@@ -446,17 +536,31 @@ def fit_parameters(folder, log_text):
 # ------------------------------------------------------------------------------
 
 
+def coil_file(argv):
+    """The coils' netlist from '--coils FILE', relative to the project's root; lumped by default."""
+    if not argv:
+        return "cells/coils.spice"
+    if len(argv) == 2 and argv[0] == "--coils":
+        return argv[1]
+    raise MeasurementError(f"usage: python -m meas.model [--coils FILE], not {' '.join(argv)}")
+
+
 @guarded
 def main(argv):
+    coils = coil_file(argv)
     folder = run_dir()
-    log_text = simulate(folder)
+    log_text = simulate(folder, coils)
     params, record = fit_parameters(folder, log_text)
     gain, settle_down, settle_up = run_model(folder, params)
+    sb_gain, sb_settle_down = run_model_sub_band(folder, params)
 
     model_hg_db = 20 * np.log10(gain["hg"])
     model_lp_db = 20 * np.log10(gain["lp"])
+    model_hgsb_db = 20 * np.log10(sb_gain["hgsb"])
+    model_lpsb_db = 20 * np.log10(sb_gain["lpsb"])
     emit("s21_error_db", abs(model_hg_db - record["s21_hg_6g_db"]))
     emit("settle_ns", 1e9 * max(settle_down, settle_up))
+    emit("s21_sb_error_db", abs(model_hgsb_db - record["s21_hgsb_2g5_db"]))
 
     emit("s21_model_hg_db", model_hg_db)
     emit("s21_transistor_hg_db", record["s21_hg_6g_db"])
@@ -467,6 +571,16 @@ def main(argv):
         emit(f"current_settle_{edge}_ns", record[f"current_settle_{edge}_ns"])
         emit(f"settle_fit_{edge}_rms", record[f"settle_fit_{edge}_rms"])
     for mode in MODES:
+        emit(f"fit_{mode}_max_db", record[f"fit_{mode}_max_db"])
+        emit(f"noise_{mode}_nv", 1e9 * params[f"noise_{mode}"])
+        emit(f"nf_{mode}_db", noise_figure_db(params[f"noise_{mode}"]))
+        emit(f"cubic_{mode}", params[f"cubic_{mode}"])
+
+    emit("s21_model_hgsb_db", model_hgsb_db)
+    emit("s21_transistor_hgsb_db", record["s21_hgsb_2g5_db"])
+    emit("s21_lpsb_error_db", abs(model_lpsb_db - record["s21_lpsb_2g5_db"]))
+    emit("settle_down_sb_ns", 1e9 * sb_settle_down)
+    for mode in SB_MODES:
         emit(f"fit_{mode}_max_db", record[f"fit_{mode}_max_db"])
         emit(f"noise_{mode}_nv", 1e9 * params[f"noise_{mode}"])
         emit(f"nf_{mode}_db", noise_figure_db(params[f"noise_{mode}"]))

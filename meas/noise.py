@@ -19,6 +19,9 @@ SOURCE_OHMS      = 50.0
 NOISE_FILE       = "noise.txt"
 BAND             = (2e9, 10e9)
 SPOTS_GHZ        = (2, 6, 10)
+SUB_NOISE_FILE   = "noise_sb.txt"
+SUB_BAND         = (2e9, 3e9)
+SUB_SPOTS_GHZ    = (2, 3)
 TOP              = "xdut"
 SHARE_TOLERANCE  = 1.0
 GRID_TOLERANCE   = 1e-6
@@ -111,6 +114,30 @@ def shares(totals, onoise, index):
     """Percent of the output noise per device at one grid point."""
     return {device: values[index] / onoise[index] * 100 for device, values in totals.items()}
 
+def run_figures(path, band, spots_ghz, prefix):
+    """Highest noise figure in the band, the figure at each spot and each device's share there."""
+    freq, vectors = read_noise(path)
+    nf = noise_figure_db(vector(vectors, "inoise_spectrum", path))
+    onoise = vector(vectors, "onoise_spectrum", path)
+    totals = device_totals(vectors)
+
+    spots = {}
+    for ghz in spots_ghz:
+        index = spot_index(freq, ghz)
+        spots[ghz] = (index, shares(totals, onoise, index))
+        added = sum(spots[ghz][1].values())
+        if not abs(added - 100) <= SHARE_TOLERANCE:
+            raise MeasurementError(f"{path}: device shares at {ghz} GHz add up to {added:.3g} percent")
+
+    inside = (freq >= band[0] * (1 - GRID_TOLERANCE)) & (freq <= band[1] * (1 + GRID_TOLERANCE))
+    figures = {f"{prefix}_max_db": nf[inside].max()}
+    for ghz in spots_ghz:
+        figures[f"{prefix}_{ghz}g_db"] = nf[spots[ghz][0]]
+    for ghz in spots_ghz:
+        for device, share in sorted(spots[ghz][1].items()):
+            figures[f"{prefix}_share_{device.replace('.', '_')}_{ghz}g"] = share
+    return figures
+
 # ------------------------------------------------------------------------------
 # entry point
 # ------------------------------------------------------------------------------
@@ -118,28 +145,15 @@ def shares(totals, onoise, index):
 
 @guarded
 def main(argv):
-    path = os.path.join(run_dir(), NOISE_FILE)
-    freq, vectors = read_noise(path)
-    nf = noise_figure_db(vector(vectors, "inoise_spectrum", path))
-    onoise = vector(vectors, "onoise_spectrum", path)
-    totals = device_totals(vectors)
-
-    spots = {}
-    for ghz in SPOTS_GHZ:
-        index = spot_index(freq, ghz)
-        spots[ghz] = (index, shares(totals, onoise, index))
-        added = sum(spots[ghz][1].values())
-        if not abs(added - 100) <= SHARE_TOLERANCE:
-            raise MeasurementError(f"{path}: device shares at {ghz} GHz add up to {added:.3g} percent")
-
-    band = (freq >= BAND[0] * (1 - GRID_TOLERANCE)) & (freq <= BAND[1] * (1 + GRID_TOLERANCE))
-    emit("nf_max_db", nf[band].max())
-    for ghz in SPOTS_GHZ:
-        emit(f"nf_{ghz}g_db", nf[spots[ghz][0]])
-    for ghz in SPOTS_GHZ:
-        for device, share in sorted(spots[ghz][1].items()):
-            emit(f"nf_share_{device.replace('.', '_')}_{ghz}g", share)
-    emit("nf_share_sum_6g", sum(spots[6][1].values()))
+    folder = run_dir()
+    full = run_figures(os.path.join(folder, NOISE_FILE), BAND, SPOTS_GHZ, "nf")
+    sub = run_figures(os.path.join(folder, SUB_NOISE_FILE), SUB_BAND, SUB_SPOTS_GHZ, "nf_sb")
+    for name, value in full.items():
+        emit(name, value)
+    emit("nf_share_sum_6g", sum(value for name, value in full.items()
+                                if name.startswith("nf_share_") and name.endswith("_6g")))
+    for name, value in sub.items():
+        emit(name, value)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ==============================================================================
-# settle.py : bias settling after LP mode edges
+# settle.py : bias settling after mode-pin edges
 # ==============================================================================
 
 import os
@@ -19,6 +19,12 @@ DEPARTURE = 0.1
 
 SETTLE_FILE = "settle.txt"
 STAGES      = {"q2": "v(xdut.xcore.e2)", "q3": "v(xdut.xcore.e3)"}
+
+# pin, its record and the currents watched: LP moves the gain stages, SB Q1
+RECORDS = {
+    "lp": (SETTLE_FILE, "v(lp)", STAGES),
+    "sb": ("sbstep.txt", "v(sb)", {"q1": "q1"}),
+}
 
 # ------------------------------------------------------------------------------
 # Measurement
@@ -40,23 +46,23 @@ def find_edges(time, lp):
     half = (np.min(lp) + np.max(lp)) / 2
     rise = crossing(time, lp, half, rising=True)
     if rise is None:
-        raise MeasurementError("v(lp) has no rising edge")
+        raise MeasurementError("the pin has no rising edge")
     fall = crossing(time, lp, half, rising=False, after=rise)
     if fall is None:
-        raise MeasurementError("v(lp) has no falling edge after the rising edge")
+        raise MeasurementError("the pin has no falling edge after the rising edge")
     return rise, fall
 
 
 def departure(time, lp, edge):
-    """Last time before a falling edge at which v(lp) still sits within 10% of its high level.
+    """Last time before a falling edge at which the pin still sits within 10% of its high level.
 
-    The mode switches' gates load the pin, so its edge is slower than the
+    The switches' gates load the pin, so its edge is slower than the
     source's and the stages move before the half-swing crossing.
     """
     low, high = np.min(lp), np.max(lp)
     settled = np.flatnonzero((lp >= high - DEPARTURE * (high - low)) & (time <= edge))
     if len(settled) == 0:
-        raise MeasurementError("v(lp) never reaches its high level before the falling edge")
+        raise MeasurementError("the pin never reaches its high level before the falling edge")
     return time[settled[-1]]
 
 
@@ -66,6 +72,7 @@ def mean_over(time, signal, start, stop):
 
 
 def settle_error(time, signal, edge, stop, name):
+    """Error 200 ns after the edge, the largest error after it, both in percent, and the final value."""
     if stop - edge < SETTLE_S + FINAL_S:
         raise MeasurementError(f"{name}: {stop - edge:g} s from the edge at {edge:g} s to the end of the phase, "
                                f"{SETTLE_S + FINAL_S:g} s needed")
@@ -73,7 +80,9 @@ def settle_error(time, signal, edge, stop, name):
     final = mean_over(time, signal, stop - FINAL_S, stop)
     if final == 0:
         raise MeasurementError(f"{name}: final value is zero")
-    return 100 * abs(np.interp(edge + SETTLE_S, time, signal) - final) / abs(final), final
+    after = (time >= edge) & (time <= stop)
+    peak = 100 * np.max(np.abs(signal[after] - final)) / abs(final)
+    return 100 * abs(np.interp(edge + SETTLE_S, time, signal) - final) / abs(final), peak, final
 
 
 def settle_figures(time, lp, stages):
@@ -82,16 +91,19 @@ def settle_figures(time, lp, stages):
     rise, fall = find_edges(time, lp)
 
     errors = {}
+    peaks = {}
     ratios = {}
     for stage, signal in stages.items():
-        # The low-power window stops one edge width short of the fall's start to keep the edge out of the mean
-        errors[f"{stage}_rise"], low_power = settle_error(time, signal, rise, departure(time, lp, fall) - EDGE_S,
-                                                          f"{stage} rise")
-        errors[f"{stage}_fall"], high_gain = settle_error(time, signal, fall, time[-1], f"{stage} fall")
-        ratios[stage] = low_power / high_gain
+        # The pin-high window stops one edge width short of the fall's start to keep the edge out of the mean
+        errors[f"{stage}_rise"], peaks[f"{stage}_rise"], high = settle_error(
+            time, signal, rise, departure(time, lp, fall) - EDGE_S, f"{stage} rise")
+        errors[f"{stage}_fall"], peaks[f"{stage}_fall"], low = settle_error(
+            time, signal, fall, time[-1], f"{stage} fall")
+        ratios[stage] = high / low
 
     figures = {"ic_error_pct": max(errors.values())}
     figures.update({f"ic_error_{key}_pct": value for key, value in errors.items()})
+    figures.update({f"ic_peak_{key}_pct": value for key, value in peaks.items()})
     figures.update({f"current_ratio_{stage}": value for stage, value in ratios.items()})
     return figures
 
@@ -102,11 +114,15 @@ def settle_figures(time, lp, stages):
 
 @guarded
 def main(argv):
-    path = os.path.join(run_dir(), SETTLE_FILE)
+    record = argv[0] if argv else "lp"
+    if record not in RECORDS or len(argv) > 1:
+        raise MeasurementError(f"usage: python -m meas.settle [{' | '.join(RECORDS)}]")
+    file_name, pin, watched = RECORDS[record]
+    path = os.path.join(run_dir(), file_name)
     time, vectors = read_table(path)
 
-    stages = {stage: vector(vectors, name, path) for stage, name in STAGES.items()}
-    figures = settle_figures(time, vector(vectors, "v(lp)", path), stages)
+    stages = {stage: vector(vectors, name, path) for stage, name in watched.items()}
+    figures = settle_figures(time, vector(vectors, pin, path), stages)
     for name, value in figures.items():
         emit(name, value)
 

@@ -15,14 +15,23 @@ from meas.wrdata import MeasurementError, emit, guarded, read_table, run_dir, ve
 
 PORT_OHMS       = 50.0
 GAIN_BAND       = (2e9, 10e9)
+SUB_BAND        = (2e9, 3e9)
 STABILITY_BAND  = (0.1e9, 30e9)
 ABOVE_BAND      = (10e9, 30e9)
 EDGE_TOLERANCE  = 1e-9
 
 MODES = {
-    "hg": (1, "sparam_hg_p1.txt", "sparam_hg_p2.txt"),
-    "lp": (2, "sparam_lp_p1.txt", "sparam_lp_p2.txt"),
+    "hg":   (1, "sparam_hg_p1.txt", "sparam_hg_p2.txt"),
+    "lp":   (2, "sparam_lp_p1.txt", "sparam_lp_p2.txt"),
+    "hgsb": (3, "sparam_hgsb_p1.txt", "sparam_hgsb_p2.txt"),
+    "lpsb": (4, "sparam_lpsb_p1.txt", "sparam_lpsb_p2.txt"),
 }
+FULL_BAND_MODES = ("hg", "lp")
+SUB_BAND_MODES  = ("hgsb", "lpsb")
+BANDS = {"hg": GAIN_BAND, "lp": GAIN_BAND, "hgsb": SUB_BAND, "lpsb": SUB_BAND}
+
+# S21 of high-gain mode with SB, below its sub-band minimum
+ATTENUATION_GHZ = (4, 6, 10)
 
 # ------------------------------------------------------------------------------
 # measurement
@@ -90,20 +99,36 @@ def read_mode(folder, mode):
     return skrf.Network(frequency=frequency, s=s, z0=PORT_OHMS, name=mode)
 
 
-def mode_figures(network):
+def spot(freq, values, hz):
+    """Value at the grid point on hz."""
+    matches = np.flatnonzero(np.isclose(freq, hz, rtol=EDGE_TOLERANCE, atol=0))
+    if len(matches) == 0:
+        raise MeasurementError(f"no grid point at {hz / 1e9:g} GHz")
+    return values[matches[0]]
+
+
+def attenuation(network, ghz=ATTENUATION_GHZ):
+    """S21 at each spot below the lowest S21 of the sub-band, in dB."""
+    s21 = network.s_db[:, 1, 0]
+    floor, _ = band_min(network.f, s21, SUB_BAND)
+    return {spot_ghz: floor - spot(network.f, s21, spot_ghz * 1e9) for spot_ghz in ghz}
+
+
+def mode_figures(network, band=GAIN_BAND):
     freq = network.f
     k, delta = rollett(network)
     try:
-        s21_min, _ = band_min(freq, network.s_db[:, 1, 0], GAIN_BAND)
-        s21_max, _ = band_max(freq, network.s_db[:, 1, 0], GAIN_BAND)
-        s11_max, _ = band_max(freq, network.s_db[:, 0, 0], GAIN_BAND)
+        s21_min, _ = band_min(freq, network.s_db[:, 1, 0], band)
+        s21_max, _ = band_max(freq, network.s_db[:, 1, 0], band)
+        s11_max, _ = band_max(freq, network.s_db[:, 0, 0], band)
+        s22_max, _ = band_max(freq, network.s_db[:, 1, 1], band)
         k_min, k_freq = band_min(freq, k, STABILITY_BAND)
         delta_max, _ = band_max(freq, abs(delta), STABILITY_BAND)
         peak, peak_freq = band_max(freq, network.s_db[:, 1, 0], STABILITY_BAND)
         above, _ = band_max(freq, network.s_db[:, 1, 0], ABOVE_BAND)
     except MeasurementError as error:
         raise MeasurementError(f"{network.name} mode: {error}") from None
-    return {"s21_min": s21_min, "s21_max": s21_max, "s11_max": s11_max,
+    return {"s21_min": s21_min, "s21_max": s21_max, "s11_max": s11_max, "s22_max": s22_max,
             "k_min": k_min, "k_freq": k_freq, "delta_max": delta_max,
             "peak": peak, "peak_freq": peak_freq, "above_band": above - s21_max}
 
@@ -115,27 +140,39 @@ def mode_figures(network):
 @guarded
 def main(argv):
     folder = run_dir()
-    figures = {mode: mode_figures(read_mode(folder, mode)) for mode in MODES}
-    hg, lp = figures["hg"], figures["lp"]
-    worst = min(MODES, key=lambda mode: figures[mode]["k_min"])
+    networks = {mode: read_mode(folder, mode) for mode in MODES}
+    figures = {mode: mode_figures(networks[mode], BANDS[mode]) for mode in MODES}
+    hg, lp, hgsb, lpsb = (figures[mode] for mode in MODES)
+    worst = min(FULL_BAND_MODES, key=lambda mode: figures[mode]["k_min"])
+    worst_sb = min(SUB_BAND_MODES, key=lambda mode: figures[mode]["k_min"])
 
+    # full band, SB low
     emit("s21_hg_min_db", hg["s21_min"])
     emit("s21_lp_min_db", lp["s21_min"])
     emit("s11_max_db", max(hg["s11_max"], lp["s11_max"]))
     emit("k_min", figures[worst]["k_min"])
     emit("delta_max", max(hg["delta_max"], lp["delta_max"]))
 
+    # sub-band, SB high
+    emit("s21_hgsb_min_db", hgsb["s21_min"])
+    emit("s21_lpsb_min_db", lpsb["s21_min"])
+    emit("s11_sb_max_db", max(hgsb["s11_max"], lpsb["s11_max"]))
+    emit("k_sb_min", figures[worst_sb]["k_min"])
+    emit("delta_sb_max", max(hgsb["delta_max"], lpsb["delta_max"]))
+    for ghz, value in attenuation(networks["hgsb"]).items():
+        emit(f"attenuation_{ghz}g_db", value)
+
+    # record
     emit("k_min_freq_ghz", figures[worst]["k_freq"] / 1e9)
     emit("k_min_mode", MODES[worst][0])
-    emit("s21_hg_max_db", hg["s21_max"])
-    emit("s21_lp_max_db", lp["s21_max"])
-    emit("s11_hg_max_db", hg["s11_max"])
-    emit("s11_lp_max_db", lp["s11_max"])
-    emit("k_hg_min", hg["k_min"])
-    emit("k_lp_min", lp["k_min"])
-    emit("k_hg_min_freq_ghz", hg["k_freq"] / 1e9)
-    emit("k_lp_min_freq_ghz", lp["k_freq"] / 1e9)
+    emit("k_sb_min_freq_ghz", figures[worst_sb]["k_freq"] / 1e9)
+    emit("k_sb_min_mode", MODES[worst_sb][0])
     for mode in MODES:
+        emit(f"s21_{mode}_max_db", figures[mode]["s21_max"])
+        emit(f"s11_{mode}_max_db", figures[mode]["s11_max"])
+        emit(f"s22_{mode}_max_db", figures[mode]["s22_max"])
+        emit(f"k_{mode}_min", figures[mode]["k_min"])
+        emit(f"k_{mode}_min_freq_ghz", figures[mode]["k_freq"] / 1e9)
         emit(f"s21_{mode}_peak_db", figures[mode]["peak"])
         emit(f"s21_{mode}_peak_ghz", figures[mode]["peak_freq"] / 1e9)
         emit(f"s21_{mode}_above_band_db", figures[mode]["above_band"])

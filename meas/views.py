@@ -26,7 +26,7 @@ NOTE   = " Written by meas/views.py from the extracted core's sparam run at the 
 
 
 def corners(run_folder):
-    """Corner folders that hold both modes' tables, by name."""
+    """Corner folders that hold every mode's tables, by name."""
     if not os.path.isdir(run_folder):
         raise MeasurementError(f"{run_folder}: no such folder")
 
@@ -39,7 +39,7 @@ def corners(run_folder):
         if all(os.path.isfile(os.path.join(folder, table)) for table in TABLES):
             found.append(name)
     if not found:
-        raise MeasurementError(f"{run_folder}: no corner holds the four sparam tables")
+        raise MeasurementError(f"{run_folder}: no corner holds all {len(TABLES)} sparam tables")
     return found
 
 

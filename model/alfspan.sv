@@ -5,6 +5,8 @@
 // rfin is the incident wave at RFIN (the voltage a matched 50 ohm line would
 // carry) and rfout the voltage into a matched 50 ohm load, so rfout = S21 rfin.
 // The parameter file comes from meas/model.py, one per corner.
+// sb selects the sub-band's taps, noise and cubic term in place of the full
+// band's, in either LP mode.
 
 `timescale 1ps/1fs
 
@@ -14,6 +16,7 @@ module alfspan_model #(
 ) (
     input  real  rfin,
     input  logic lp,
+    input  logic sb,
     output real  rfout
 );
 
@@ -36,10 +39,12 @@ module alfspan_model #(
     real   sample_ps;
     int    taps;
     int    taps_4;                     // taps padded to a multiple of 4
-    real   gain_hg [0:MAX_TAPS-1];
-    real   gain_lp [0:MAX_TAPS-1];
-    real   noise_hg,      noise_lp;
-    real   cubic_hg,      cubic_lp;
+    real   gain_hg   [0:MAX_TAPS-1];
+    real   gain_lp   [0:MAX_TAPS-1];
+    real   gain_hgsb [0:MAX_TAPS-1];
+    real   gain_lpsb [0:MAX_TAPS-1];
+    real   noise_hg,      noise_lp,      noise_hgsb,    noise_lpsb;
+    real   cubic_hg,      cubic_lp,      cubic_hgsb,    cubic_lpsb;
     int    terms_down,    terms_up;
     real   tau_down  [0:MAX_TERMS-1];  // ns
     real   tau_up    [0:MAX_TERMS-1];
@@ -61,10 +66,17 @@ module alfspan_model #(
     bit    rising;                     // the last edge entered low-power mode
     bit    moving;                     // m has not yet settled
     bit    edge_seen;                  // lp changed since the last sample
+    bit    band_seen;                  // sb changed since the last sample
     bit    started;                    // m has taken lp's first value
     real   line [0:2*MAX_TAPS-1];      // line[head + k] = x_c[n-k]
     int    head;
     event  sampled;                    // fired after each rfout update
+
+    // band that sb selects
+    real   band_gain_hg [0:MAX_TAPS-1];
+    real   band_gain_lp [0:MAX_TAPS-1];
+    real   band_noise_hg, band_noise_lp;
+    real   band_cubic_hg, band_cubic_lp;
 
     initial rfout = 0.0;
 
@@ -161,17 +173,27 @@ module alfspan_model #(
         if (taps < 1 || taps > MAX_TAPS)
             $fatal(1, "alfspan_model: %s: taps is %0d, outside 1 to %0d", path, taps, MAX_TAPS);
         for (int k = 0; k < MAX_TAPS; k++) begin
-            gain_hg[k] = 0.0;
-            gain_lp[k] = 0.0;
+            gain_hg[k]   = 0.0;
+            gain_lp[k]   = 0.0;
+            gain_hgsb[k] = 0.0;
+            gain_lpsb[k] = 0.0;
         end
         expect_key("gain_hg");
         for (int k = 0; k < taps; k++) gain_hg[k] = read_real("gain_hg");
         expect_key("gain_lp");
         for (int k = 0; k < taps; k++) gain_lp[k] = read_real("gain_lp");
+        expect_key("gain_hgsb");
+        for (int k = 0; k < taps; k++) gain_hgsb[k] = read_real("gain_hgsb");
+        expect_key("gain_lpsb");
+        for (int k = 0; k < taps; k++) gain_lpsb[k] = read_real("gain_lpsb");
         expect_key("noise_hg");      noise_hg      = read_real("noise_hg");
         expect_key("noise_lp");      noise_lp      = read_real("noise_lp");
+        expect_key("noise_hgsb");    noise_hgsb    = read_real("noise_hgsb");
+        expect_key("noise_lpsb");    noise_lpsb    = read_real("noise_lpsb");
         expect_key("cubic_hg");      cubic_hg      = read_real("cubic_hg");
         expect_key("cubic_lp");      cubic_lp      = read_real("cubic_lp");
+        expect_key("cubic_hgsb");    cubic_hgsb    = read_real("cubic_hgsb");
+        expect_key("cubic_lpsb");    cubic_lpsb    = read_real("cubic_lpsb");
         expect_key("settle_down");   terms_down    = read_int("settle_down");
         check_terms("settle_down", terms_down);
         for (int k = 0; k < terms_down; k++) begin
@@ -196,9 +218,9 @@ module alfspan_model #(
         for (int k = 0; k < terms_up; k++)
             if (tau_up[k] <= 0.0)
                 $fatal(1, "alfspan_model: %s: settle_up time constant %0d is %g, not above 0", path, k, tau_up[k]);
-        if (noise_hg < 0.0 || noise_lp < 0.0)
-            $fatal(1, "alfspan_model: %s: noise_hg and noise_lp must be at least 0, are %g and %g",
-                   path, noise_hg, noise_lp);
+        if (noise_hg < 0.0 || noise_lp < 0.0 || noise_hgsb < 0.0 || noise_lpsb < 0.0)
+            $fatal(1, "alfspan_model: %s: every noise density must be at least 0, noise_hg %g, noise_lp %g, noise_hgsb %g, noise_lpsb %g",
+                   path, noise_hg, noise_lp, noise_hgsb, noise_lpsb);
 
         seed = SEED;
         if ($value$plusargs("seed=%s", token) && $sscanf(token, "%d%s", seed, rest) != 1)
@@ -222,6 +244,31 @@ module alfspan_model #(
     end
 
     // --------------------------------------------------------------------------
+    // Sub-band pin
+    // --------------------------------------------------------------------------
+
+    // SB is a static pin, and the transistor runs hold it fixed, so the model
+    // has no settling for it. A change swaps the taps, noise and cubic term at
+    // the next sample. The delay line keeps its input, so the output follows
+    // the new band's response at once.
+    function automatic void select_band();
+        for (int k = 0; k < MAX_TAPS; k++) begin
+            band_gain_hg[k] = sb ? gain_hgsb[k] : gain_hg[k];
+            band_gain_lp[k] = sb ? gain_lpsb[k] : gain_lp[k];
+        end
+        band_noise_hg = sb ? noise_hgsb : noise_hg;
+        band_noise_lp = sb ? noise_lpsb : noise_lp;
+        band_cubic_hg = sb ? cubic_hgsb : cubic_hg;
+        band_cubic_lp = sb ? cubic_lpsb : cubic_lp;
+    endfunction
+
+    always @(sb) begin
+        if ($isunknown(sb))
+            $fatal(1, "alfspan_model: sb is %b at %.3f ps", sb, $realtime);
+        if (started) band_seen = 1'b1;
+    end
+
+    // --------------------------------------------------------------------------
     // One sample
     // --------------------------------------------------------------------------
 
@@ -231,8 +278,15 @@ module alfspan_model #(
 
         if ($isunknown(lp))
             $fatal(1, "alfspan_model: lp is %b at %.3f ps", lp, $realtime);
+        if ($isunknown(sb))
+            $fatal(1, "alfspan_model: sb is %b at %.3f ps", sb, $realtime);
         if (!is_finite(rfin))
             $fatal(1, "alfspan_model: rfin is %g at %.3f ps", rfin, $realtime);
+
+        if (band_seen) begin
+            band_seen = 1'b0;
+            select_band();
+        end
 
         // mode state: m = target + (m_edge - target) sum_k w_k exp(-t / tau_k)
         if (edge_seen) begin
@@ -265,11 +319,11 @@ module alfspan_model #(
         end
 
         // 2, 3. input-referred noise
-        e_n = blend(noise_hg, noise_lp);
+        e_n = blend(band_noise_hg, band_noise_lp);
         x_n = rfin + e_n * noise_scale * normal();
 
         // 4. cubic compression
-        k3  = blend(cubic_hg, cubic_lp);
+        k3  = blend(band_cubic_hg, band_cubic_lp);
         x_c = compress(x_n, k3);
 
         // 5. band response. The line is circular and written twice, at head
@@ -284,11 +338,11 @@ module alfspan_model #(
         for (int k = 0; k < taps_4; k += 4) begin
             j = head + k;
             if (m != 1.0)
-                y_hg += gain_hg[k]   * line[j]   + gain_hg[k+1] * line[j+1]
-                      + gain_hg[k+2] * line[j+2] + gain_hg[k+3] * line[j+3];
+                y_hg += band_gain_hg[k]   * line[j]   + band_gain_hg[k+1] * line[j+1]
+                      + band_gain_hg[k+2] * line[j+2] + band_gain_hg[k+3] * line[j+3];
             if (m != 0.0)
-                y_lp += gain_lp[k]   * line[j]   + gain_lp[k+1] * line[j+1]
-                      + gain_lp[k+2] * line[j+2] + gain_lp[k+3] * line[j+3];
+                y_lp += band_gain_lp[k]   * line[j]   + band_gain_lp[k+1] * line[j+1]
+                      + band_gain_lp[k+2] * line[j+2] + band_gain_lp[k+3] * line[j+3];
         end
         rfout = (1.0 - m) * y_hg + m * y_lp;
 
@@ -306,9 +360,13 @@ module alfspan_model #(
     initial begin : clock
         real t_next;
         read_parameters();
-        #0;                            // let drivers set lp at time zero
+        #0;                            // let drivers set lp and sb at time zero
         if ($isunknown(lp))
             $fatal(1, "alfspan_model: lp is %b at time zero", lp);
+        if ($isunknown(sb))
+            $fatal(1, "alfspan_model: sb is %b at time zero", sb);
+        select_band();
+        band_seen = 1'b0;
         m         = lp ? 1.0 : 0.0;
         target    = m;
         moving    = 1'b0;

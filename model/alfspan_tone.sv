@@ -3,9 +3,9 @@
 // ==============================================================================
 
 // Usage: vvp -n alfspan_tone.vvp +params=FILE +out=FILE +amp=VOLTS +stop_ns=T
-//        [+freq=HZ] [+down_ns=T1 [+up_ns=T2]] [+seed=N]
-// lp rises at down_ns and falls at up_ns. The out file holds one line a model
-// sample: time_ps, rfout, lp.
+//        [+freq=HZ] [+down_ns=T1 [+up_ns=T2]] [+sb=0|1] [+seed=N]
+// lp rises at down_ns and falls at up_ns, and sb holds its level throughout.
+// The out file holds one line a model sample: time_ps, rfout, lp, sb.
 
 `timescale 1ps/1fs
 
@@ -25,11 +25,13 @@ module alfspan_tone;
 
     real  rfin = 0.0;
     logic lp   = 1'b0;
+    logic sb   = 1'b0;
     real  rfout;
 
     alfspan_model dut (
         .rfin  (rfin),
         .lp    (lp),
+        .sb    (sb),
         .rfout (rfout)
     );
 
@@ -79,6 +81,11 @@ module alfspan_tone;
         if (stop_ns <= 0.0) $fatal(1, "alfspan_tone: +stop_ns must be above 0, is %g", stop_ns);
         if ($value$plusargs("seed=%s", text) && $sscanf(text, "%d%s", seed, rest) != 1)
             $fatal(1, "alfspan_tone: +seed=%s is not an integer", text);
+        if ($value$plusargs("sb=%s", text)) begin
+            if (text != "0" && text != "1")
+                $fatal(1, "alfspan_tone: +sb=%s is neither 0 nor 1", text);
+            sb = (text == "1");
+        end
     endtask
 
     // --------------------------------------------------------------------------
@@ -90,9 +97,9 @@ module alfspan_tone;
         out = $fopen(out_path, "w");
         if (out == 0)
             $fatal(1, "alfspan_tone: cannot open %s", out_path);
-        $fdisplay(out, "time_ps rfout lp");
-        $display("alfspan_tone: amp %g V, freq %g Hz, stop %g ns, seed %0d, out %s",
-                 amp, freq, stop_ns, seed, out_path);
+        $fdisplay(out, "time_ps rfout lp sb");
+        $display("alfspan_tone: amp %g V, freq %g Hz, stop %g ns, sb %b, seed %0d, out %s",
+                 amp, freq, stop_ns, sb, seed, out_path);
         fork
             if (has_down) begin
                 #(down_ns * PS_PER_NS) lp = 1'b1;
@@ -118,6 +125,6 @@ module alfspan_tone;
     end
 
     always @(dut.sampled)
-        $fdisplay(out, "%.3f %.9e %0d", $realtime, rfout, lp);
+        $fdisplay(out, "%.3f %.9e %0d %0d", $realtime, rfout, lp, sb);
 
 endmodule

@@ -10,6 +10,7 @@ from common import run_post, write_table
 
 SOURCE_NOISE = 4 * 1.380649e-23 * 290 * 50
 GRID = np.linspace(1.75e9, 10.25e9, 35)
+SUB_GRID = np.linspace(1.9e9, 3.1e9, 13)
 SPOTS = np.array([2e9, 6e9, 10e9])
 
 # Vector names as ngspice 45 writes them for the kit's npn13G2, rsil, rppd,
@@ -61,6 +62,11 @@ def write_noise(path, columns):
     write_table(path, names, [columns["frequency"]] + list(columns.values()))
 
 
+def write_sub_band(folder, excess=None):
+    excess = np.ones(len(SUB_GRID)) if excess is None else excess
+    write_noise(folder / noise.SUB_NOISE_FILE, noise_columns(SUB_GRID, excess))
+
+
 # ------------------------------------------------------------------------------
 # known answers
 # ------------------------------------------------------------------------------
@@ -80,6 +86,7 @@ def test_worst_in_band_both_orders(tmp_path, rising):
     excess = 1 + (slope if rising else 1 - slope)
     excess[(GRID < 2e9) | (GRID > 10e9)] = 5
     write_noise(tmp_path / "noise.txt", noise_columns(GRID, excess))
+    write_sub_band(tmp_path)
 
     result, figures = run_post("meas.noise", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -88,6 +95,25 @@ def test_worst_in_band_both_orders(tmp_path, rising):
     assert figures["nf_2g_db"] == pytest.approx(low if rising else high, abs=1e-5)
     assert figures["nf_6g_db"] == pytest.approx(10 * np.log10(2.5), abs=1e-5)
     assert figures["nf_10g_db"] == pytest.approx(high if rising else low, abs=1e-5)
+    assert figures["nf_sb_max_db"] == pytest.approx(low, abs=1e-5)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sub_band_worst_both_orders(tmp_path, rising):
+    # 1 at 2 GHz to 3 at 3 GHz, and 7 just outside the sub-band
+    slope = (SUB_GRID - 2e9) / 1e9
+    excess = 1 + 2 * (slope if rising else 1 - slope)
+    excess[(SUB_GRID < 2e9) | (SUB_GRID > 3e9)] = 7
+    write_noise(tmp_path / "noise.txt", noise_columns(GRID, np.ones(len(GRID))))
+    write_sub_band(tmp_path, excess)
+
+    result, figures = run_post("meas.noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    low, high = 10 * np.log10(2), 10 * np.log10(4)
+    assert figures["nf_sb_max_db"] == pytest.approx(high, abs=1e-5)
+    assert figures["nf_sb_2g_db"] == pytest.approx(low if rising else high, abs=1e-5)
+    assert figures["nf_sb_3g_db"] == pytest.approx(high if rising else low, abs=1e-5)
+    assert figures["nf_max_db"] == pytest.approx(low, abs=1e-5)
 
 # ------------------------------------------------------------------------------
 # device shares
@@ -132,6 +158,7 @@ def test_sources_counted_once():
 
 def test_shares_of_real_names(tmp_path):
     write_noise(tmp_path / "noise.txt", noise_columns(GRID, np.ones(len(GRID))))
+    write_sub_band(tmp_path)
 
     result, figures = run_post("meas.noise", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -139,7 +166,11 @@ def test_shares_of_real_names(tmp_path):
         for ghz, share in zip((2, 6, 10), shares):
             assert figures[f"nf_share_{device}_{ghz}g"] == pytest.approx(share, abs=1e-4)
     assert figures["nf_share_sum_6g"] == pytest.approx(100, abs=1e-4)
-    assert len(figures) == 4 + 3 * len(DEVICE_SHARES) + 1
+    for device, shares in DEVICE_SHARES.items():
+        assert figures[f"nf_sb_share_{device}_2g"] == pytest.approx(shares[0], abs=1e-4)
+        assert figures[f"nf_sb_share_{device}_3g"] == pytest.approx(
+            np.interp(3e9, SPOTS, shares), abs=1e-4)
+    assert len(figures) == 4 + 3 * len(DEVICE_SHARES) + 1 + 3 + 2 * len(DEVICE_SHARES)
 
 # ------------------------------------------------------------------------------
 # bad input
@@ -175,11 +206,29 @@ def test_bad_content_fails(tmp_path, damage, message):
     columns = noise_columns(GRID, np.ones(len(GRID)))
     damage(columns)
     write_noise(tmp_path / "noise.txt", columns)
+    write_sub_band(tmp_path)
 
     result, _ = run_post("meas.noise", tmp_path)
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
+
+
+def test_missing_sub_band_file_fails(tmp_path):
+    write_noise(tmp_path / "noise.txt", noise_columns(GRID, np.ones(len(GRID))))
+    result, _ = run_post("meas.noise", tmp_path)
+    assert result.returncode == 2
+    assert f"{tmp_path}/noise_sb.txt: file not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_sub_band_short_of_3_ghz_fails(tmp_path):
+    write_noise(tmp_path / "noise.txt", noise_columns(GRID, np.ones(len(GRID))))
+    short = SUB_GRID[SUB_GRID < 2.95e9]
+    write_noise(tmp_path / noise.SUB_NOISE_FILE, noise_columns(short, np.ones(len(short))))
+    result, _ = run_post("meas.noise", tmp_path)
+    assert result.returncode == 2
+    assert "no grid point at 3 GHz" in result.stderr
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,12 +1,16 @@
 # ==============================================================================
-# test_settle.py : tests of the LP mode settling measurement
+# test_settle.py : tests of the mode-pin settling measurement
 # ==============================================================================
+
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from meas import settle
-from common import call_main, run_post, write_table
+from common import ROOT, call_main, run_post, write_table
 
 VDD        = 1.2
 RISE_S     = 100e-9
@@ -122,8 +126,49 @@ def test_command_line(tmp_path):
 
     assert list(figures) == ["ic_error_pct", "ic_error_q2_rise_pct", "ic_error_q2_fall_pct",
                              "ic_error_q3_rise_pct", "ic_error_q3_fall_pct",
+                             "ic_peak_q2_rise_pct", "ic_peak_q2_fall_pct",
+                             "ic_peak_q3_rise_pct", "ic_peak_q3_fall_pct",
                              "current_ratio_q2", "current_ratio_q3"]
     assert figures["ic_error_pct"] == pytest.approx(rise_error(TAU_S), rel=1e-4)
+    assert figures["ic_peak_q2_rise_pct"] == pytest.approx(100, rel=1e-2)
+    assert figures["ic_peak_q2_fall_pct"] == pytest.approx(50, rel=1e-2)
+    assert figures["current_ratio_q2"] == pytest.approx(LOW_POWER / HIGH_GAIN, rel=1e-4)
+
+
+def kicked(time, up_pct, down_pct, tau=10e-9, level=0.8e-3):
+    """A current kicked at each edge of the pin and back with tau, as Q1's on an SB edge."""
+    up = np.where(time >= RISE_S, up_pct / 100 * np.exp(-(time - RISE_S) / tau), 0)
+    down = np.where(time >= FALL_S, down_pct / 100 * np.exp(-(time - FALL_S) / tau), 0)
+    return level * (1 + up + down)
+
+
+@pytest.mark.parametrize("up_pct, down_pct", [(2.0, -0.5), (-0.5, 2.0)])
+def test_sub_band_record(tmp_path, up_pct, down_pct):
+    time = uneven_time()
+    write_table(tmp_path / "sbstep.txt", ["time", "v(sb)", "q1"], [time, pin(time), kicked(time, up_pct, down_pct)])
+    result, figures = run_post_with("sb", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    assert figures["ic_error_pct"] < 1e-6
+    assert figures["ic_peak_q1_rise_pct"] == pytest.approx(abs(up_pct), rel=0.05)
+    assert figures["ic_peak_q1_fall_pct"] == pytest.approx(abs(down_pct), rel=0.05)
+    assert figures["current_ratio_q1"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_unknown_record(tmp_path):
+    write_run(tmp_path)
+    result, _ = run_post_with("ldo", tmp_path)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
+
+
+def run_post_with(record, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, "-m", "meas.settle", record], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = dict((name, float(value)) for name, value in
+                   (line.split(" = ") for line in result.stdout.splitlines()))
+    return result, figures
 
 # ------------------------------------------------------------------------------
 # Bad input

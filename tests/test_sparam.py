@@ -160,8 +160,13 @@ def test_band_not_covered():
 # ------------------------------------------------------------------------------
 
 
-def coil_figures():
-    reactance = 2 * np.pi * np.array([2e9, 10e9]) * COIL_HENRY
+def coil_s21_db(hz):
+    reactance = 2 * np.pi * np.asarray(hz) * COIL_HENRY
+    return 20 * np.log10(100 / np.hypot(reactance, 100))
+
+
+def coil_figures(band=sparam.GAIN_BAND):
+    reactance = 2 * np.pi * np.array(band) * COIL_HENRY
     magnitude = np.hypot(reactance, 100)
     return {"s21_min": 20 * np.log10(100 / magnitude[1]),
             "s21_max": 20 * np.log10(100 / magnitude[0]),
@@ -172,12 +177,19 @@ AMPLIFIER = {"s21_min": 20 * np.log10(2), "s21_max": 20 * np.log10(2),
              "s11_max": 20 * np.log10(0.9), "k_min": -0.61975}
 
 
+def write_sub_band(folder, hgsb="coil", lpsb="coil"):
+    admittances = {"amplifier": amplifier_admittance, "coil": coil_admittance}
+    write_mode(folder, "hgsb", GRID, admittances[hgsb](GRID))
+    write_mode(folder, "lpsb", GRID, admittances[lpsb](GRID))
+
+
 @pytest.mark.parametrize("hg, lp", [("amplifier", "coil"), ("coil", "amplifier")])
 def test_worst_of_modes(tmp_path, hg, lp):
     admittances = {"amplifier": amplifier_admittance, "coil": coil_admittance}
     expected = {"amplifier": AMPLIFIER, "coil": coil_figures()}
     write_mode(tmp_path, "hg", GRID, admittances[hg](GRID))
     write_mode(tmp_path, "lp", GRID, admittances[lp](GRID))
+    write_sub_band(tmp_path)
 
     result, figures = run_post("meas.sparam", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -203,7 +215,59 @@ def test_worst_of_modes(tmp_path, hg, lp):
     coil = coil_figures()
     assert figures[f"s21_{'lp' if hg == 'amplifier' else 'hg'}_above_band_db"] == pytest.approx(
         coil["s21_min"] - coil["s21_max"], **close)
-    assert len(figures) == 21
+    assert figures[f"s22_{'hg' if hg == 'amplifier' else 'lp'}_max_db"] == pytest.approx(20 * np.log10(0.9), **close)
+    assert figures[f"s22_{'lp' if hg == 'amplifier' else 'hg'}_max_db"] == pytest.approx(coil["s11_max"], **close)
+    assert len(figures) == 49
+
+
+@pytest.mark.parametrize("hgsb, lpsb", [("amplifier", "coil"), ("coil", "amplifier")])
+def test_worst_of_sub_band_modes(tmp_path, hgsb, lpsb):
+    write_mode(tmp_path, "hg", GRID, coil_admittance(GRID))
+    write_mode(tmp_path, "lp", GRID, coil_admittance(GRID))
+    write_sub_band(tmp_path, hgsb, lpsb)
+
+    result, figures = run_post("meas.sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    close = {"rel": 1e-5, "abs": 1e-5}
+    expected = {"amplifier": AMPLIFIER, "coil": coil_figures(sparam.SUB_BAND)}
+    assert figures["s21_hgsb_min_db"] == pytest.approx(expected[hgsb]["s21_min"], **close)
+    assert figures["s21_lpsb_min_db"] == pytest.approx(expected[lpsb]["s21_min"], **close)
+    assert figures["s11_sb_max_db"] == pytest.approx(20 * np.log10(0.9), **close)
+    assert figures["k_sb_min"] == pytest.approx(-0.61975, **close)
+    assert figures["k_sb_min_mode"] == (3 if hgsb == "amplifier" else 4)
+    assert figures["delta_sb_max"] == pytest.approx(1.0, **close)
+
+    # the full-band figures see neither SB mode
+    assert figures["s21_hg_min_db"] == pytest.approx(coil_figures()["s21_min"], **close)
+    assert figures["s11_max_db"] == pytest.approx(coil_figures()["s11_max"], **close)
+    assert figures["k_min"] == pytest.approx(1.0, **close)
+
+
+def test_attenuation_of_a_low_pass(tmp_path):
+    write_mode(tmp_path, "hgsb", GRID, coil_admittance(GRID))
+    attenuation = sparam.attenuation(sparam.read_mode(tmp_path, "hgsb"))
+    floor = coil_s21_db(3e9)
+    assert list(attenuation) == [4, 6, 10]
+    for ghz, value in attenuation.items():
+        assert value == pytest.approx(floor - coil_s21_db(ghz * 1e9), abs=1e-6)
+    assert attenuation[10] > attenuation[6] > attenuation[4] > 0
+
+
+def test_attenuation_of_a_high_pass_is_negative():
+    freq = np.arange(1, 301) * 0.1e9
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 1, 0] = np.where(freq > 3.5e9, 4.0, 2.0)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50, name="hgsb")
+    assert sparam.attenuation(network)[6] == pytest.approx(-20 * np.log10(2), abs=1e-9)
+
+
+def test_attenuation_needs_its_spots():
+    freq = np.concatenate([np.arange(1, 100) * 0.1e9, [10.05e9]])
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"),
+                           s=np.ones((len(freq), 2, 2)), z0=50, name="hgsb")
+    with pytest.raises(MeasurementError, match="no grid point at 10 GHz"):
+        sparam.attenuation(network)
 
 # ------------------------------------------------------------------------------
 # bad input
@@ -212,6 +276,10 @@ def test_worst_of_modes(tmp_path, hg, lp):
 
 def missing_file(folder):
     (folder / "sparam_lp_p2.txt").unlink()
+
+
+def missing_sub_band_file(folder):
+    (folder / "sparam_hgsb_p1.txt").unlink()
 
 
 def empty_file(folder):
@@ -245,6 +313,7 @@ def short_of_stability_band(folder):
 
 @pytest.mark.parametrize("damage, message", [
     (missing_file, "sparam_lp_p2.txt: file not found"),
+    (missing_sub_band_file, "sparam_hgsb_p1.txt: file not found"),
     (empty_file, "sparam_hg_p1.txt: no data rows"),
     (garbled_line, "sparam_lp_p1.txt:4: not a number"),
     (missing_vector, "vector v(rfout) missing"),
@@ -255,6 +324,7 @@ def short_of_stability_band(folder):
 def test_bad_input_fails(tmp_path, damage, message):
     write_mode(tmp_path, "hg", GRID, coil_admittance(GRID))
     write_mode(tmp_path, "lp", GRID, amplifier_admittance(GRID))
+    write_sub_band(tmp_path)
     damage(tmp_path)
 
     result, _ = run_post("meas.sparam", tmp_path)

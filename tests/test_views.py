@@ -43,9 +43,14 @@ def write_corner(folder, s_by_mode):
         write_port(folder / f"sparam_{mode}_p2.txt", FREQ, s[:, 0, 1] / 2, (s[:, 1, 1] + 1) / 2)
 
 
+def every_mode(hg, lp, hgsb, lpsb):
+    return {"hg": hg, "lp": lp, "hgsb": hgsb, "lpsb": lpsb}
+
+
 def write_run(spec):
-    write_corner(spec / "sparam" / "tt", {"hg": known_s(FREQ), "lp": known_s(FREQ, gain=3.0)})
-    write_corner(spec / "sparam" / "slow_hot", {"hg": known_s(FREQ), "lp": known_s(FREQ)})
+    write_corner(spec / "sparam" / "tt", every_mode(known_s(FREQ), known_s(FREQ, gain=3.0),
+                                                    known_s(FREQ, gain=5.0), known_s(FREQ, gain=2.0)))
+    write_corner(spec / "sparam" / "slow_hot", every_mode(*[known_s(FREQ)] * 4))
 
 
 def run_views(spec, out, capsys):
@@ -62,15 +67,15 @@ def test_known_network_read_back(tmp_path):
     spec, out = tmp_path / "spec", tmp_path / "views"
     write_run(spec)
     (spec / "sparam" / "tt_sample_1").mkdir()
-    write_corner(spec / "sparam" / "tt_sample_2", {"hg": known_s(FREQ), "lp": known_s(FREQ)})
+    write_corner(spec / "sparam" / "tt_sample_2", every_mode(*[known_s(FREQ)] * 4))
     (spec / "sparam" / "half").mkdir()
     (spec / "sparam" / "half" / "sparam_hg_p1.txt").write_text("")
     views.main([str(spec), str(out)])
 
     assert sorted(path.name for path in out.iterdir()) == [
-        "alfspan_slow_hot_hg.s2p", "alfspan_slow_hot_lp.s2p", "alfspan_tt_hg.s2p", "alfspan_tt_lp.s2p"]
+        f"alfspan_{corner}_{mode}.s2p" for corner in ("slow_hot", "tt") for mode in ("hg", "hgsb", "lp", "lpsb")]
 
-    for mode, gain in (("hg", GAIN), ("lp", 3.0)):
+    for mode, gain in (("hg", GAIN), ("lp", 3.0), ("hgsb", 5.0), ("lpsb", 2.0)):
         network = skrf.Network(str(out / f"alfspan_tt_{mode}.s2p"))
         expected = known_s(FREQ, gain)
         for frequency in CHECK_HZ:
@@ -113,8 +118,8 @@ def test_missing_run_folder(tmp_path, capsys):
 
 def test_no_corner(tmp_path, capsys):
     spec = tmp_path / "spec"
-    write_corner(spec / "sparam" / "tt_sample_1", {"hg": known_s(FREQ), "lp": known_s(FREQ)})
-    (spec / "sparam" / "tt").mkdir()
+    write_corner(spec / "sparam" / "tt_sample_1", every_mode(*[known_s(FREQ)] * 4))
+    write_corner(spec / "sparam" / "tt", {"hg": known_s(FREQ), "lp": known_s(FREQ)})
     code, err = run_views(spec, tmp_path / "views", capsys)
     assert code == 2
     assert "no corner" in err
