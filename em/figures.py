@@ -30,11 +30,16 @@ def coil_impedance(network):
     return 1.0 / network.y[:, 0, 0]
 
 
+def open_pair(y):
+    """Open-circuit Z of c and n with x grounded, from a pair's admittance matrices."""
+    return np.linalg.inv(y[:, :2, :2])
+
+
 def pair_impedance(network):
     """Open-circuit Z of c and n with x grounded, as an array of 2 by 2 matrices."""
     if network.nports != 3:
         raise ValueError(f"{network.name}: a pair has 3 ports, found {network.nports}")
-    return np.linalg.inv(network.y[:, :2, :2])
+    return open_pair(network.y)
 
 # ------------------------------------------------------------------------------
 # Helpers on sampled curves

@@ -24,6 +24,8 @@ import skrf
 from skrf.network import s2y, y2s
 from skrf.vectorFitting import VectorFitting
 
+from em.figures import open_pair, self_resonance
+
 # ------------------------------------------------------------------------------
 # cells and model pins
 # ------------------------------------------------------------------------------
@@ -55,24 +57,12 @@ def winding_impedance(kind, y, number):
     """Input impedance of one winding, its far end grounded and the other port open."""
     if kind == "coil":
         return 1 / y[:, 0, 0]
-    keep = [0, 1]
-    z = np.linalg.inv(y[:, keep][:, :, keep])
-    return z[:, number, number]
+    return open_pair(y)[:, number, number]
 
 
 def mutual_impedance(y):
     """Z between c and n with x grounded."""
-    z = np.linalg.inv(y[:, :2, :2])
-    return z[:, 0, 1]
-
-
-def resonance(frequency, impedance):
-    reactance = impedance.imag
-    for i in range(1, len(frequency)):
-        if reactance[i - 1] > 0 >= reactance[i]:
-            share = reactance[i - 1] / (reactance[i - 1] - reactance[i])
-            return frequency[i - 1] + share * (frequency[i] - frequency[i - 1])
-    return None
+    return open_pair(y)[:, 0, 1]
 
 
 def inductance(frequency, impedance):
@@ -200,7 +190,7 @@ def load(coils_path):
 
 def low_mutual(coil):
     frequency, y = coil["frequency"], coil["y"]
-    resonances = [resonance(frequency, winding_impedance("pair", y, n)) for n in range(2)]
+    resonances = [self_resonance(frequency, winding_impedance("pair", y, n)) for n in range(2)]
     resonances = [value for value in resonances if value]
     limit = 0.25 * min(resonances) if resonances else 0.25 * frequency[-1]
     low = frequency <= max(limit, frequency[min(4, len(frequency) - 1)])
@@ -315,7 +305,7 @@ def errors(coil, result):
     for number in range(len(WINDINGS[kind])):
         measured = winding_impedance(kind, target, number)
         fitted = winding_impedance(kind, model, number)
-        srf = resonance(frequency, measured)
+        srf = self_resonance(frequency, measured)
         figures["srf"].append(srf)
         band = frequency < BELOW * srf if srf else np.ones(len(frequency), bool)
         if not band.any():
@@ -328,8 +318,7 @@ def errors(coil, result):
             figures["l_error_band"] = max(figures["l_error_band"], worst(inductance(frequency[band], fitted[band]),
                                                                          inductance(frequency[band], measured[band])))
             figures["q_error_band"] = max(figures["q_error_band"], worst(quality(fitted[band]), quality(measured[band])))
-    dc = model_y(result["model"], np.array([0.0]))
-    dc = pinned_y(kind, dc, result["pins"], [0.0])
+    dc = response(coil, result, np.array([0.0]))
     figures["dc_ohm"] = [float(winding_impedance(kind, dc, n)[0].real) for n in range(len(WINDINGS[kind]))]
     return figures
 

@@ -90,9 +90,10 @@ def fit_taps(frequency, s21, taps=TAPS, sample_s=SAMPLE_S, check_hz=TONE_HZ):
 
 def fit_error_db(frequency, s21, taps, band=GAIN_BAND):
     """Largest and rms magnitude error of the fit over the band."""
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if not inside.any():
-        raise MeasurementError(f"no point from {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz to check the fit")
+    try:
+        inside = sparam.in_band(frequency, band)
+    except MeasurementError as error:
+        raise MeasurementError(f"fit check: {error}") from None
     error = 20 * np.log10(np.abs(response(taps, frequency[inside])) / np.abs(s21[inside]))
     return np.max(np.abs(error)), np.sqrt(np.mean(error ** 2))
 

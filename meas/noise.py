@@ -7,7 +7,7 @@ import tempfile
 
 import numpy as np
 
-from meas.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+from meas.wrdata import MeasurementError, emit, grid_index, guarded, read_table, run_dir, vector
 
 # ------------------------------------------------------------------------------
 # settings
@@ -103,13 +103,6 @@ def device_totals(vectors):
     return totals
 
 
-def spot_index(freq, ghz):
-    matches = np.flatnonzero(np.isclose(freq, ghz * 1e9, rtol=GRID_TOLERANCE, atol=0))
-    if len(matches) == 0:
-        raise MeasurementError(f"no grid point at {ghz} GHz")
-    return matches[0]
-
-
 def shares(totals, onoise, index):
     """Percent of the output noise per device at one grid point."""
     return {device: values[index] / onoise[index] * 100 for device, values in totals.items()}
@@ -123,7 +116,7 @@ def run_figures(path, band, spots_ghz, prefix):
 
     spots = {}
     for ghz in spots_ghz:
-        index = spot_index(freq, ghz)
+        index = grid_index(freq, ghz * 1e9, GRID_TOLERANCE)
         spots[ghz] = (index, shares(totals, onoise, index))
         added = sum(spots[ghz][1].values())
         if not abs(added - 100) <= SHARE_TOLERANCE:

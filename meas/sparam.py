@@ -7,7 +7,7 @@ import os
 import numpy as np
 import skrf
 
-from meas.wrdata import MeasurementError, emit, guarded, read_table, run_dir, vector
+from meas.wrdata import MeasurementError, emit, grid_index, guarded, read_table, run_dir, vector
 
 # ------------------------------------------------------------------------------
 # settings
@@ -99,19 +99,11 @@ def read_mode(folder, mode):
     return skrf.Network(frequency=frequency, s=s, z0=PORT_OHMS, name=mode)
 
 
-def spot(freq, values, hz):
-    """Value at the grid point on hz."""
-    matches = np.flatnonzero(np.isclose(freq, hz, rtol=EDGE_TOLERANCE, atol=0))
-    if len(matches) == 0:
-        raise MeasurementError(f"no grid point at {hz / 1e9:g} GHz")
-    return values[matches[0]]
-
-
 def attenuation(network, ghz=ATTENUATION_GHZ):
     """S21 at each spot below the lowest S21 of the sub-band, in dB."""
     s21 = network.s_db[:, 1, 0]
     floor, _ = band_min(network.f, s21, SUB_BAND)
-    return {spot_ghz: floor - spot(network.f, s21, spot_ghz * 1e9) for spot_ghz in ghz}
+    return {spot_ghz: floor - s21[grid_index(network.f, spot_ghz * 1e9, EDGE_TOLERANCE)] for spot_ghz in ghz}
 
 
 def mode_figures(network, band=GAIN_BAND):
@@ -142,7 +134,7 @@ def main(argv):
     folder = run_dir()
     networks = {mode: read_mode(folder, mode) for mode in MODES}
     figures = {mode: mode_figures(networks[mode], BANDS[mode]) for mode in MODES}
-    hg, lp, hgsb, lpsb = (figures[mode] for mode in MODES)
+    hg, lp, hgsb, lpsb = figures["hg"], figures["lp"], figures["hgsb"], figures["lpsb"]
     worst = min(FULL_BAND_MODES, key=lambda mode: figures[mode]["k_min"])
     worst_sb = min(SUB_BAND_MODES, key=lambda mode: figures[mode]["k_min"])
 

@@ -47,8 +47,9 @@ def window_grid(time, tone_hz=TONE_HZ):
     start = time[-1] - window
     first = max(np.searchsorted(time, start, side="right") - 1, 0)
     step = np.max(np.diff(time[first:]))
-    if step > 1 / (STEPS_PER_PERIOD * tone_hz):
-        raise MeasurementError(f"time step {step:g} s in the window exceeds {1 / (STEPS_PER_PERIOD * tone_hz):g} s")
+    largest = 1 / (STEPS_PER_PERIOD * tone_hz)
+    if step > largest:
+        raise MeasurementError(f"time step {step:g} s in the window exceeds {largest:g} s")
 
     count = PERIODS * POINTS_PER_PERIOD
     return start + np.arange(count) * (window / count)

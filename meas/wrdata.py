@@ -68,6 +68,14 @@ def vector(vectors, name, path):
     return vectors[name]
 
 
+def grid_index(scale, hz, rtol):
+    """Index of the grid point on hz, within a relative tolerance."""
+    matches = np.flatnonzero(np.isclose(scale, hz, rtol=rtol, atol=0))
+    if len(matches) == 0:
+        raise MeasurementError(f"no grid point at {hz / 1e9:g} GHz")
+    return matches[0]
+
+
 def emit(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
