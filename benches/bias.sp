@@ -31,9 +31,8 @@ RS2    rfout  0      50
 
 .control
 set num_threads=1
-save v(xdut.in) v(iref) @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
+save v(iref) @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
 tran 0.5n 200n
-meas tran vin_dc avg v(xdut.in) from=150n to=200n
 meas tran iref_pin_v avg v(iref) from=150n to=200n
 meas tran q1_ic avg @q.xdut.xcore.xin_xq1.qnpn13g2[ic] from=150n to=200n
 let q1_current_ma = q1_ic * 1000

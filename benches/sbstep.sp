@@ -32,9 +32,9 @@ RS2    rfout  0      50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sb) v(xdut.in) @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
+save v(sb) @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
 tran 0.2n 1300n 0 0.5n
 let q1 = @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
-wrdata sbstep.txt v(sb) v(xdut.in) q1
+wrdata sbstep.txt v(sb) q1
 .endc
 .end

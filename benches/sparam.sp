@@ -38,11 +38,10 @@ RS2    s2     rfout  50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(rfout) v(xdut.in) @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
+save v(rfin) v(rfout) @q.xdut.xcore.xin_xq1.qnpn13g2[ic]
 
 * Q1 current from a transient
 tran 0.1n 100n
-meas tran vin_dc avg v(xdut.in) from=80n to=100n
 meas tran q1_ic avg @q.xdut.xcore.xin_xq1.qnpn13g2[ic] from=80n to=100n
 let q1_current_ma = q1_ic * 1000
 echo "q1_current_ma = $&q1_current_ma"
