@@ -25,9 +25,14 @@ input coil, which lowers the input tank's resonance. The sub-band keeps its
 gain, match and noise, but the filtering above it is weak: 2.6 dB at 10 GHz
 at typical (section 4.4).
 
-The core (transistors, resistors and capacitors) is drawn. The coils stay
-outside it as top-metal ports and are simulated as lumped coupled inductors
-with a Q of 10 at 6 GHz, because the PDK has no inductor model for ngspice.
+The core (transistors, resistors and capacitors) is drawn. The PDK has no
+inductor model for ngspice, so the coils stay outside the core as top-metal
+ports and are simulated as lumped coupled inductors with a Q of 10 at 6 GHz.
+Each winding has a series resistance of 2 pi 6 GHz L / 10 at every
+frequency, 45.2 ohm for L_IN, and QR1, Q1's mirror in the bias block, copies
+L_IN's resistance to set Q1's current. An L_IN with much less resistance at
+DC raises Q1's current, and at the drawn coil's 7.84 ohm S11 misses its
+-8 dB limit at typical and at the cold corners.
 
 2. Ports
 ========
@@ -720,10 +725,10 @@ buildable coils and what they imply for re-centring.
   maximum in high-gain mode and 3.0 dB in low-power mode (fast_cold).
 - The capacitance that the switch leaves on the input node comes from an ac
   run of its extracted parts outside the project, at three corners.
-- The binding coils are lumped with a fixed Q, and extraction gives
-  capacitance only. The coils drawn at the present values were solved by
-  Palace outside CI (section 10) and miss 12 rows in the EM configuration;
-  the pads have no EM view.
+- The binding coils are lumped, with a series resistance fixed at its value
+  for a Q of 10 at 6 GHz, and extraction gives capacitance only. The coils
+  drawn at the present values were solved by Palace outside CI (section 10)
+  and miss 12 rows in the EM configuration; the pads have no EM view.
 - The transformers' LVS and extraction stand open, because the kit's decks
   have no transformer (section 10.3).
 - IIP3 was run at typical alone. Mismatch was run at typical alone, on the

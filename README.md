@@ -45,11 +45,12 @@ The sub-band switch hangs on the input node, where L_IN meets Q1's emitter:
 The figures below come from `signoff run signoff/alfspan.toml --release`,
 which simulates the extracted layout of the core (capacitance only), with
 the sub-band switch drawn, and the coils as lumped inductors with a Q of 10
-at 6 GHz. Typical is tt, 1.5 V, 27 C. The worst corner is taken over the
-five corners of the specification and the two crossings kept as corners
-(slow HBTs with fast passives at -20 and 85 C, 1.5 V). The mismatch rows run
-20 fixed-seed samples at typical. Every row of this table is taken with SB
-low.
+at 6 GHz (a series resistance fixed at that value, 45.2 ohm for L_IN, which
+Q1's bias copies). Typical is tt, 1.5 V, 27 C. The worst corner is taken
+over the five corners of the specification and the two crossings kept as
+corners (slow HBTs with fast passives at -20 and 85 C, 1.5 V). The mismatch
+rows run 20 fixed-seed samples at typical. Every row of this table is
+taken with SB low.
 
 | Figure | Limit | Typical | Worst | Worst at | Unit |
 |---|---|---|---|---|---|
